@@ -1,0 +1,35 @@
+# ==============================================================================
+# Makefile -- tests, sign-off and the main run of schist-shaper
+# ==============================================================================
+
+VENV    ?= .venv
+PYTHON  := $(abspath $(VENV))/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# The post scripts of the benches call python3, which must be the one with numpy.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all check test signoff run clean
+
+all: check
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(VENV)/.installed
+	$(PYTHON) -m pytest tests -q
+
+signoff: $(VENV)/.installed
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+# Main job: both specification modes at tt, with ENC
+run: $(VENV)/.installed
+	signoff sim signoff/channel.toml function enc_a enc_b --corner tt | tee build/run.log
+	$(PYTHON) tools/plot_pulses.py build/signoff doc/plots/pulses_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+enc_a -- equivalent noise charge, range A
+* ==============================================================================
+* enc_a.sp -- output noise, transfer and pulse for ENC, range A
+* ==============================================================================
+* The noise, the transfer and a small pulse are written for tools/enc.py, which
+* gives ENC as a .noise estimate.
+.param cdet=18.5p range=0 pol=0 charge=-10f tinj=200n
+
+.include ip/channel.spice
+.include benches/fixtures/detector.spice
+.include benches/fixtures/sar_load.spice
+.include benches/fixtures/channel_bench.spice
+
+.save v(outp) v(outn)
+
+.control
+noise v(outp,outn) vinject dec 20 100 1g
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
+ac dec 20 100 1g
+wrdata ac.txt v(outp)-v(outn)
+
+tran 0.25n 2.2u
+wrdata pulse.txt v(outp)-v(outn)
+.endc
+.end

@@ -1,0 +1,27 @@
+enc_b -- equivalent noise charge, range B
+* ==============================================================================
+* enc_b.sp -- output noise, transfer and pulse for ENC, range B
+* ==============================================================================
+* The noise, the transfer and a small pulse are written for tools/enc.py, which
+* gives ENC as a .noise estimate.
+.param cdet=40p range=1 pol=1 charge=50f tinj=200n
+
+.include ip/channel.spice
+.include benches/fixtures/detector.spice
+.include benches/fixtures/sar_load.spice
+.include benches/fixtures/channel_bench.spice
+
+.save v(outp) v(outn)
+
+.control
+noise v(outp,outn) vinject dec 20 100 1g
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
+ac dec 20 100 1g
+wrdata ac.txt v(outp)-v(outn)
+
+tran 0.5n 3.2u
+wrdata pulse.txt v(outp)-v(outn)
+.endc
+.end
