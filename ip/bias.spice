@@ -1,0 +1,74 @@
+* ==============================================================================
+* bias.spice -- beta-multiplier bias and CSA references
+* ==============================================================================
+
+.subckt bias vdd vss pn pp vcm vref ib_csa ib_sh1 ib_bq ib_drv
+
+* ------------------------------------------------------------------------------
+* Beta-multiplier core
+* ------------------------------------------------------------------------------
+xmn1    nbias  nbias  vss    vss  sg13_lv_nmos  w=40u  l=1u  ng=8   $ weak inversion, 5 uA
+xmn2    pbias  nbias  nsrc   vss  sg13_lv_nmos  w=320u l=1u  ng=64  $ eight times xmn1
+xrcore  nsrc   vss    vss    rppd  w=1u  l=58u  b=0                 $ gm = ln(8)/R, 5 uA at tt
+xmp1    nbias  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit mirror, 5 uA
+xmp2    pbias  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit diode
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* The pull-up is a long, narrow PMOS that stays on. Once the core runs, xmsense
+* holds the start node near vss and xmkick is off.
+xmpull  start  vss    vdd    vdd  sg13_lv_pmos  w=0.15u l=20u ng=1  $ weak pull-up, about 0.1 uA
+xmsense start  nbias  vss    vss  sg13_lv_nmos  w=8u   l=1u  ng=4   $ sinks 20 uA when running
+xmkick  pbias  start  nbias  vss  sg13_lv_nmos  w=1u   l=0.5u ng=1  $ pulls pbias down from zero
+
+* ------------------------------------------------------------------------------
+* Block currents
+* ------------------------------------------------------------------------------
+xmcsa   ib_csa  pbias vdd    vdd  sg13_lv_pmos  w=8u   l=1u  ng=2   $ two units, 10 uA
+xmsh1   ib_sh1  pbias vdd    vdd  sg13_lv_pmos  w=8u   l=1u  ng=2   $ two units, 10 uA
+xmbq    ib_bq   pbias vdd    vdd  sg13_lv_pmos  w=8u   l=1u  ng=2   $ two units, 10 uA
+xmdrv   ib_drv  pbias vdd    vdd  sg13_lv_pmos  w=8u   l=1u  ng=2   $ two units, 10 uA
+
+* ------------------------------------------------------------------------------
+* Common-mode reference
+* ------------------------------------------------------------------------------
+xrcm1   vdd    cmhi   vss    rhigh w=0.5u l=231.5u b=0              $ unit, 0.75 Mohm
+xrcm2   cmhi   vcm    vss    rhigh w=0.5u l=231.5u b=0              $ unit, 0.75 Mohm
+xrcm3   vcm    cmlo   vss    rhigh w=0.5u l=231.5u b=0              $ unit, 0.75 Mohm
+xrcm4   cmlo   vss    vss    rhigh w=0.5u l=231.5u b=0              $ unit, 0.75 Mohm
+Cw_vcm  vcm    vss    10f                                           $ wire estimate
+
+* ------------------------------------------------------------------------------
+* CSA reference
+* ------------------------------------------------------------------------------
+* Each tap mixes a share of vdd, which follows the ceiling of the CSA cascode
+* node, with bias current through rppd, which follows its floor (the sink
+* degeneration drop). The replica follower takes one follower Vgs off the
+* selected tap, so the CSA cascode node idles on the tap voltage.
+xrtop   vdd    taphi  vss    rppd  w=1u  l=247u b=0                 $ divider, 0.68 vdd at taphi
+xrtaphi taphi  tapn   vss    rppd  w=1u  l=216u b=0                 $ divider, 0.40 vdd at tapn
+xrtapn  tapn   vss    vss    rppd  w=1u  l=309u b=0                 $ divider
+xmtap   tapn   pbias  vdd    vdd  sg13_lv_pmos  w=2u   l=1u  ng=1   $ half unit, 2.5 uA, drop share
+xmsn    tapn   pn     gate   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ tap switch, static
+xmsnp   tapn   pp     gate   vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ tap switch, static
+xmsp    taphi  pp     gate   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ tap switch, static
+xmspp   taphi  pn     gate   vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ tap switch, static
+xmrep   vdd    gate   vraw   vss  sg13_lv_nmos  w=2u   l=0.3u ng=1  $ CSA follower replica, 1/30
+xmrepi  vraw   nbias  vss    vss  sg13_lv_nmos  w=40u  l=1u  ng=8   $ copy of xmn1, 5 uA
+Cw_gate gate   vss    5f                                            $ wire estimate
+
+* Reference filter
+* Its resistor acts as a parallel noise current at the CSA input, so R C^2 is
+* held above 2.2e-14 Ohm F^2. It settles in about 1 ms. The gate leakage of the
+* CSA input pair flows through it and lifts vref by about 10 mV at 27 C, more
+* when hot, which is why the resistor is not made longer.
+xrf1    vraw   rf1    vss    rhigh w=0.5u l=2315u b=0               $ ten units, 7.5 Mohm
+xrf2    rf1    vref   vss    rhigh w=0.5u l=2315u b=0               $ ten units, 7.5 Mohm
+xcf1    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF, 40 pF in all
+xcf2    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf3    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf4    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf5    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+
+.ends bias
