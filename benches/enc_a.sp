@@ -11,7 +11,6 @@ enc_a -- equivalent noise charge, range A
 .include benches/fixtures/sar_load.spice
 .include benches/fixtures/channel_bench.spice
 
-.save v(outp) v(outn)
 
 .control
 noise v(outp,outn) vinject dec 20 100 1g

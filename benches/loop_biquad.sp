@@ -33,7 +33,7 @@ vinject  inject  0  0
 xcsa     in  csa_out  vref  vdd  0  ib_csa  ra  rb  csa
 xsh      csa_out  vref  sh_p  sh_n  vcm  vdd  0  ib_sh1  ra  rb  shaper1
 xbq      sh_p  sh_n  bq_p  bq_n  vcm  vdd  0  ib_bq  ra  rb  biquad
-xdrv     bq_p  bq_n  out_p  out_n  vcm  vdd  0  ib_drv  pn  pp  out_p  out_n  driver
+xdrv     bq_p  bq_n  out_p  out_n  vcm  vdd  0  ib_drv  pn  pp  ra  rb  out_p  out_n  driver
 xsar_p   out_p  vdd  0  sar_load
 xsar_n   out_n  vdd  0  sar_load
 
@@ -41,7 +41,7 @@ xsar_n   out_n  vdd  0  sar_load
 * Injection
 * ------------------------------------------------------------------------------
 * Each loop is opened at the 0.3 kohm isolation resistor behind an amplifier
-* output (xrsa, xrsb, xrsr in the cell). A series voltage source in front of
+* output (xrsa and xrsb of biquad). A series voltage source in front of
 * that resistor equals a current source across it of v/Rs, so both injections
 * of the double-injection method are made with current sources on the nets at
 * either end, and the cell needs no test port. The replica below must keep the

@@ -2,11 +2,6 @@ loop_driver -- loop gain of the ADC driver
 * ==============================================================================
 * loop_driver.sp -- driver loop gain, differential and common mode
 * ==============================================================================
-* Each loop is broken between the driver's output stage (outp, outn) and its
-* feedback and sense networks (senp, senn). Four copies of the setup run in
-* one ac analysis: voltage and current injection for the differential loop
-* (antisymmetric) and for the common-mode loop (symmetric). The driver is fed
-* by the real shaper1 and biquad at rest and loaded by the SAR fixture.
 .param range=0 pol=0
 
 .include benches/fixtures/sar_load.spice
@@ -14,8 +9,11 @@ loop_driver -- loop gain of the ADC driver
 * ------------------------------------------------------------------------------
 * Setup with injection sources
 * ------------------------------------------------------------------------------
-* The breaks carry vac/2 on each side and the injected currents iac/2, with
-* the n side turned by phase: 180 for the differential loop, 0 for common mode.
+* Each loop is broken between the output stage (outp, outn) and the feedback
+* and sense networks (senp, senn). Every copy has its own bias cell, because
+* vcm is a high-impedance node and a shared one would couple the copies.
+* The n side of each injection is turned by phase: 180 for the differential
+* loop, 0 for the common-mode loop.
 .subckt loop_setup vdd vss range pol vac=0 iac=0 phase=0
 xrange_n  ra  range  vss  vss  sg13_lv_nmos  w=1u  l=0.13u
 xrange_p  ra  range  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u
@@ -27,9 +25,9 @@ xpn_n     pp  pn     vss  vss  sg13_lv_nmos  w=1u  l=0.13u
 xpn_p     pp  pn     vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u
 
 xbias    vdd  vss  pn  pp  vcm  vref  ib_csa  ib_sh1  ib_bq  ib_drv  bias
-xshaper  vref  vref  sh_p  sh_n  vcm  vdd  vss  ib_sh1  ra  rb              shaper1
-xbiquad  sh_p  sh_n  bq_p  bq_n  vcm  vdd  vss  ib_bq   ra  rb              biquad
-xdriver  bq_p  bq_n  outp  outn  vcm  vdd  vss  ib_drv  pn  pp  senp  senn  driver
+xshaper  vref  vref  sh_p  sh_n  vcm  vdd  vss  ib_sh1  ra  rb                     shaper1
+xbiquad  sh_p  sh_n  bq_p  bq_n  vcm  vdd  vss  ib_bq   ra  rb                     biquad
+xdriver  bq_p  bq_n  outp  outn  vcm  vdd  vss  ib_drv  pn  pp  ra  rb  senp  senn  driver
 vcsa     ib_csa  vss  dc 0
 
 xload_p  outp  vdd  vss  sar_load
@@ -60,9 +58,10 @@ xci  vdd  vss  range  pol  loop_setup  iac=1  phase=0
 * ------------------------------------------------------------------------------
 * Margins
 * ------------------------------------------------------------------------------
-* T = (Tv Ti - 1)/(Tv + Ti + 2) for each loop, and the margin is read at every
-* unity crossing of |T| on the unwrapped phase. A loop with no crossing leaves
-* the pass flag at 0, and then pm_deg is not printed.
+* Tv = -v(out)/v(sen) and Ti = i(out)/i(sen), where i(out) is the current
+* through the break and i(sen) = 1 - i(out) the rest of the injected current.
+* T = (Tv Ti - 1)/(Tv + Ti + 2). The margin is read at every unity crossing of
+* |T| on the unwrapped phase, and a loop with no crossing suppresses pm_deg.
 .control
 set units=degrees
 let least = 1000

@@ -38,7 +38,7 @@ xbq      sh_p  sh_n  bq_p  bq_n  vcm  vdd  0  ib_bq  ra  rb  biquad
 * Injection
 * ------------------------------------------------------------------------------
 * Each loop is opened at the 0.3 kohm isolation resistor behind an amplifier
-* output (xrsa, xrsb, xrsr in the cell). A series voltage source in front of
+* output (xrsa, xrsb and xrsr of shaper1). A series voltage source in front of
 * that resistor equals a current source across it of v/Rs, so both injections
 * of the double-injection method are made with current sources on the nets at
 * either end, and the cell needs no test port. The replica below must keep the

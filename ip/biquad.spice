@@ -15,24 +15,24 @@ xrca     outn   xa    vss         rppd w=1u l=345u b=0             $ feedback, 9
 xcfa     outn   ga                cap_cmim w=18.43u l=18.43u       $ bridge, 0.509 pF, range A
 xcfxa    outn   cfxa              cap_cmim w=18.04u l=18.04u       $ added in range B
 xscfan   cfxa   rb    ga     vss  sg13_lv_nmos w=2u l=0.13u ng=1   $ range B switch
-xscfap   cfxa   ra    ga     vdd  sg13_lv_pmos w=4u l=0.13u ng=2
+xscfap   cfxa   ra    ga     vdd  sg13_lv_pmos w=4u l=0.13u ng=2   $ PMOS half, twice the NMOS
 xtcfan   cfxa   ra    outn   vss  sg13_lv_nmos w=1u l=0.13u ng=1   $ shorts the idle capacitor
-xtcfap   cfxa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2
+xtcfap   cfxa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2   $ PMOS half, twice the NMOS
 xrab     inn    xb    vss         rppd w=2u l=154u b=0             $ matched to xraa
 xrbb     xb     gb    vss         rppd w=2u l=77u b=0              $ matched to xrba
 xrcb     outp   xb    vss         rppd w=1u l=345u b=0             $ matched to xrca
 xcfb     outp   gb                cap_cmim w=18.43u l=18.43u       $ matched to xcfa
 xcfxb    outp   cfxb              cap_cmim w=18.04u l=18.04u       $ matched to xcfxa
-xscfbn   cfxb   rb    gb     vss  sg13_lv_nmos w=2u l=0.13u ng=1
-xscfbp   cfxb   ra    gb     vdd  sg13_lv_pmos w=4u l=0.13u ng=2
-xtcfbn   cfxb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1
-xtcfbp   cfxb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2
+xscfbn   cfxb   rb    gb     vss  sg13_lv_nmos w=2u l=0.13u ng=1   $ matched switch
+xscfbp   cfxb   ra    gb     vdd  sg13_lv_pmos w=4u l=0.13u ng=2   $ PMOS half, twice the NMOS
+xtcfbn   cfxb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1   $ matched switch
+xtcfbp   cfxb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2   $ PMOS half, twice the NMOS
 xcx      xa     xb                cap_cmim w=29.64u l=29.64u       $ shunt, 1.32 pF differential, range A
 xcxx     xa     cxx               cap_cmim w=28.98u l=28.98u       $ added in range B
 xscxn    cxx    rb    xb     vss  sg13_lv_nmos w=2u l=0.13u ng=1   $ range B switch
-xscxp    cxx    ra    xb     vdd  sg13_lv_pmos w=4u l=0.13u ng=2
+xscxp    cxx    ra    xb     vdd  sg13_lv_pmos w=4u l=0.13u ng=2   $ PMOS half, twice the NMOS
 xtcxn    cxx    ra    xa     vss  sg13_lv_nmos w=1u l=0.13u ng=1   $ shorts the idle capacitor
-xtcxp    cxx    rb    xa     vdd  sg13_lv_pmos w=2u l=0.13u ng=2
+xtcxp    cxx    rb    xa     vdd  sg13_lv_pmos w=2u l=0.13u ng=2   $ PMOS half, twice the NMOS
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -56,6 +56,8 @@ xrza     d1a    cza   vss         rppd w=1u l=15.4u b=0            $ left-half-p
 xrzb     d1b    czb   vss         rppd w=1u l=15.4u b=0            $ matched to xrza
 xcca     cza    da                cap_cmim w=23.1u l=23.1u         $ Miller capacitor, 0.8 pF
 xccb     czb    db                cap_cmim w=23.1u l=23.1u         $ matched to xcca
+* The loop testbenches inject across xrsa and xrsb and hold a replica of
+* their geometry, so a change here goes there too.
 xrsa     da     outp  vss         rppd w=2u l=2u b=0               $ output isolation, 0.3 kohm
 xrsb     db     outn  vss         rppd w=2u l=2u b=0               $ matched to xrsa
 
@@ -69,9 +71,9 @@ xcsnb    outn   cms               cap_cmim w=8.2u l=8.2u           $ matched to 
 xm6a     m6     cms   ctail  vss  sg13_lv_nmos w=4u l=1u ng=1      $ error pair
 xm6b     vdd    vcm   ctail  vss  sg13_lv_nmos w=4u l=1u ng=1      $ matched to xm6a
 xmctail  ctail  ib    vss    vss  sg13_lv_nmos w=4u l=1u ng=1      $ one unit, 10 uA
-xm7      m6     m6    vdd    vdd  sg13_lv_pmos w=4u l=1u ng=1      $ diode
-xm8      cmc    m6    vdd    vdd  sg13_lv_pmos w=4u l=1u ng=1      $ mirror, 5 uA
-xm9      cmc    cmc   vss    vss  sg13_lv_nmos w=1u l=1u ng=1      $ one fifth of the output sinks
+xm7      m6     m6    vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=2    $ low Vsg keeps xm6a saturated
+xm8      cmc    m6    vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=2    $ mirror, 5 uA
+xm9      cmc    cmc   vss    vss  sg13_lv_nmos w=1u l=1u ng=1      $ diode, 5 uA sets the sinks
 
 * ------------------------------------------------------------------------------
 * Bias

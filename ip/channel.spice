@@ -29,7 +29,7 @@ xbias    vdd  vss  pn  pp  vcm  vref  ib_csa  ib_sh1  ib_bq  ib_drv          bia
 xcsa     in         csa_out   vref  vdd  vss  ib_csa  ra  rb                  csa
 xshaper  csa_out    vref  sh_p  sh_n  vcm  vdd  vss  ib_sh1  ra  rb           shaper1
 xbiquad  sh_p  sh_n  bq_p  bq_n  vcm  vdd  vss  ib_bq   ra  rb                biquad
-xdriver  bq_p  bq_n  outp  outn  vcm  vdd  vss  ib_drv  pn  pp                driver
+xdriver  bq_p  bq_n  outp  outn  vcm  vdd  vss  ib_drv  pn  pp  ra  rb  outp  outn  driver
 
 * ------------------------------------------------------------------------------
 * Wiring between blocks

@@ -1,91 +1,122 @@
 * ==============================================================================
-* driver.spice -- level-shifting differential ADC driver
+* driver.spice -- ADC driver with the last shaping pole
 * ==============================================================================
-* The stage is a fully differential amplifier with rppd input and feedback
-* resistors. Its inputs are crossed, so (outp - outn) follows +2 (inp - inn).
-* The baseline is a current from the supply rails into the summing nodes
-* through rref, so it scales with vdd (-0.55 V for pn, +0.55 V for pp at 1.2 V).
-* The summing nodes sit at vcm, which keeps the amplifier's NMOS pair inside
-* its common-mode range with the input swinging 0.25 V per side.
-*
-* The feedback and common-mode sense networks hang on senp and senn, which the
-* parent ties to outp and outn. The split gives the loop-gain testbench a
-* single wire to break in each loop.
 
-.subckt driver inp inn outp outn vcm vdd vss ib pn pp senp senn
+.subckt driver inp inn outp outn vcm vdd vss ib pn pp ra rb senp senn
 
 * ------------------------------------------------------------------------------
 * Bias mirror
 * ------------------------------------------------------------------------------
-xbias      ib     ib     vss    vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1  $ 10 uA unit, Vdsat near 0.1 V
-xtail      tail   ib     vss    vss  sg13_lv_nmos  w=16u   l=0.5u  ng=4  $ 40 uA pair tail
-xcm_tail_a ctail_a ib    vss    vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1  $ 10 uA CMFB tail
-xcm_tail_b ctail_b ib    vss    vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1  $ 10 uA CMFB tail
-xsink_p    outp   ib     vss    vss  sg13_lv_nmos  w=32u   l=0.5u  ng=8  $ 80 uA output sink
-xsink_n    outn   ib     vss    vss  sg13_lv_nmos  w=32u   l=0.5u  ng=8  $ 80 uA output sink
+xbias      ib       ib       vss      vss  sg13_lv_nmos  w=4u     l=2u    ng=1   $ unit diode, 10 uA
+xbias_r    ib       nbias    vss      rppd      w=1u     l=193u  b=0              $ 50 kOhm, bias noise filter
+xbias_c    nbias    vss      cap_cmim           w=36.5u  l=36.5u                  $ 2 pF, pole near 1.6 MHz
+xtail      tail     nbias    vss      vss  sg13_lv_nmos  w=56u    l=2u    ng=14  $ 14 units, 140 uA
+xcm_tail_a ctail_a  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
+xcm_tail_b ctail_b  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
 
 * ------------------------------------------------------------------------------
-* First stage
+* Input stage
 * ------------------------------------------------------------------------------
-xpair_p    d1n    sump   tail   vss  sg13_lv_nmos  w=20u   l=1u    ng=4  $ weak inversion, 20 um2 for offset
-xpair_n    d1p    sumn   tail   vss  sg13_lv_nmos  w=20u   l=1u    ng=4  $ weak inversion, 20 um2 for offset
-xload_p    d1p    cmctl  vdd    vdd  sg13_lv_pmos  w=8u    l=1u    ng=2  $ twice the CMFB diode, 20 uA
-xload_n    d1n    cmctl  vdd    vdd  sg13_lv_pmos  w=8u    l=1u    ng=2  $ twice the CMFB diode, 20 uA
+xpair_p    d1n      sump     tail     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ weak inversion, low 1/f
+xpair_n    d1p      sumn     tail     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ matched to xpair_p
+xload_p    d1p      cmctl    vdd      vdd  sg13_lv_pmos  w=56u    l=3u    ng=7   $ 3.5 CMFB diodes, low gm
+xload_n    d1n      cmctl    vdd      vdd  sg13_lv_pmos  w=56u    l=3u    ng=7   $ matched to xload_p
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------------------
-xout_p     outp   d1p    vdd    vdd  sg13_lv_pmos  w=40u   l=0.25u ng=8  $ 80 uA, gm about 1 mS
-xout_n     outn   d1n    vdd    vdd  sg13_lv_pmos  w=40u   l=0.25u ng=8  $ 80 uA, gm about 1 mS
-xzero_p    d1p    cc_p   vss    rppd  w=1u  l=5.8u   b=0               $ 1.5 kOhm, nulls the Miller zero
-xzero_n    d1n    cc_n   vss    rppd  w=1u  l=5.8u   b=0               $ 1.5 kOhm, nulls the Miller zero
-xmiller_p  cc_p   outp   cap_cmim  w=14.8u  l=14.8u                     $ 0.33 pF Miller capacitor
-xmiller_n  cc_n   outn   cap_cmim  w=14.8u  l=14.8u                     $ 0.33 pF Miller capacitor
+* The sink gates follow d1 through xfeed_c, so the sinks push and pull. The
+* output and Miller capacitors must be slewed at full scale in range A, which
+* a fixed 60 uA sink cannot do.
+xout_p     outp     d1p      vdd      vdd  sg13_lv_pmos  w=80u    l=0.5u  ng=10  $ 60 uA, gm near 1 mS
+xout_n     outn     d1n      vdd      vdd  sg13_lv_pmos  w=80u    l=0.5u  ng=10  $ matched to xout_p
+xsink_p    outp     sgate_p  vss      vss  sg13_lv_nmos  w=24u    l=2u    ng=6   $ 6 units, 60 uA
+xsink_n    outn     sgate_n  vss      vss  sg13_lv_nmos  w=24u    l=2u    ng=6   $ matched to xsink_p
+xfeed_rp   nbias    sgate_p  vss      rhigh     w=0.5u   l=368u  b=0              $ 1 MOhm, sink gate bias
+xfeed_rn   nbias    sgate_n  vss      rhigh     w=0.5u   l=368u  b=0              $ matched to xfeed_rp
+xfeed_cp   d1p      sgate_p  cap_cmim           w=31.6u  l=31.6u                  $ 1.5 pF, 100 kHz corner
+xfeed_cn   d1n      sgate_n  cap_cmim           w=31.6u  l=31.6u                  $ matched to xfeed_cp
+xzero_p    d1p      cz_p     vss      rppd      w=1u     l=2u    b=0              $ 0.56 kOhm, Miller zero
+xzero_n    d1n      cz_n     vss      rppd      w=1u     l=2u    b=0              $ matched to xzero_p
+xmiller_p  cz_p     outp     cap_cmim           w=73u    l=73u                    $ 8 pF, sets the noise bandwidth
+xmiller_n  cz_n     outn     cap_cmim           w=73u    l=73u                    $ matched to xmiller_p
+
+* Output shunt
+* The shunt limits the output stage noise above the loop bandwidth, where the
+* output impedance would otherwise stay near 1/gm out to about 1 GHz.
+xshunt_p1  outp     vss      cap_cmim           w=63u    l=63u                    $ 6 pF, half the shunt
+xshunt_p2  outp     vss      cap_cmim           w=63u    l=63u                    $ 6 pF, half the shunt
+xshunt_n1  outn     vss      cap_cmim           w=63u    l=63u                    $ matched to xshunt_p1
+xshunt_n2  outn     vss      cap_cmim           w=63u    l=63u                    $ matched to xshunt_p2
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
 * ------------------------------------------------------------------------------
-xsense_p   senp     cmsense  vss  rppd  w=1u  l=388u  b=0                $ 100 kOhm, light output load
-xsense_n   senn     cmsense  vss  rppd  w=1u  l=388u  b=0                $ 100 kOhm, light output load
-xsense_cp  senp     cmsense  cap_cmim  w=10u  l=10u                      $ 150 fF, bypasses the sense resistor
-xsense_cn  senn     cmsense  cap_cmim  w=10u  l=10u                      $ 150 fF, bypasses the sense resistor
-xcm_a      cmctl    cmsense  ctail_a  vss  sg13_lv_nmos  w=4u  l=0.5u  ng=2  $ small gate, keeps the sense pole high
-xcm_b      cmref    vcm      ctail_b  vss  sg13_lv_nmos  w=4u  l=0.5u  ng=2  $ matches xcm_a
-xcm_degen  ctail_a  ctail_b  vss  rppd  w=1u  l=38.7u  b=0              $ 10 kOhm, halves the common-mode loop gain
-xcm_diode  cmctl    cmctl    vdd      vdd  sg13_lv_pmos  w=4u  l=1u    ng=1  $ sets the load gates
-xcm_dump   cmref    cmref    vdd      vdd  sg13_lv_pmos  w=4u  l=1u    ng=1  $ balances the pair
+xsense_p   senp     cmsense  vss      rppd      w=1u     l=385u  b=0              $ 100 kOhm, light output load
+xsense_n   senn     cmsense  vss      rppd      w=1u     l=385u  b=0              $ matched to xsense_p
+xsense_cp  senp     cmsense  cap_cmim           w=25.8u  l=25.8u                  $ 1 pF, cancels the gate pole
+xsense_cn  senn     cmsense  cap_cmim           w=25.8u  l=25.8u                  $ matched to xsense_cp
+xcm_a      cmctl    cmsense  ctail_a  vss  sg13_lv_nmos  w=56u    l=2u    ng=8   $ current density of the pair
+xcm_b      cmref    vcm      ctail_b  vss  sg13_lv_nmos  w=56u    l=2u    ng=8   $ matched to xcm_a
+xcm_degen  ctail_a  ctail_b  vss      rppd      w=1u     l=115u  b=0              $ 30 kOhm, common-mode loop gain
+xcm_diode  cmctl    cmctl    vdd      vdd  sg13_lv_pmos  w=16u    l=3u    ng=2   $ 20 uA, two load fingers
+xcm_dummy  cmref    cmref    vdd      vdd  sg13_lv_pmos  w=16u    l=3u    ng=2   $ matches xcm_diode
 
 * ------------------------------------------------------------------------------
 * Gain network
 * ------------------------------------------------------------------------------
-xin_p      inn      sump     vss  rppd  w=1u  l=77.6u   b=0              $ 20 kOhm, biquad load and noise
-xin_n      inp      sumn     vss  rppd  w=1u  l=77.6u   b=0              $ 20 kOhm, biquad load and noise
-xfb_p      senp     sump     vss  rppd  w=1u  l=157.6u  b=0              $ 40 kOhm, gain 2
-xfb_n      senn     sumn     vss  rppd  w=1u  l=157.6u  b=0              $ 40 kOhm, gain 2
-xfbc_p     senp     sump     cap_cmim  w=5.7u  l=5.7u                      $ 49 fF, closed-loop pole near 80 MHz
-xfbc_n     senn     sumn     cap_cmim  w=5.7u  l=5.7u                      $ 49 fF, closed-loop pole near 80 MHz
+* The inputs are crossed (inn drives sump), so the stage is non-inverting. xin
+* is set below 5 kOhm to make up for the finite loop gain, which leaves the
+* gain from the input pins within 0.1 % of 2 at 27 C.
+xin_p      inn      sump     vss      rppd      w=2u     l=37.7u b=0              $ 4.9 kOhm, biquad load
+xin_n      inp      sumn     vss      rppd      w=2u     l=37.7u b=0              $ matched to xin_p
+xfb_p      senp     sump     vss      rppd      w=2u     l=77.1u b=0              $ 10 kOhm, gain 2
+xfb_n      senn     sumn     vss      rppd      w=2u     l=77.1u b=0              $ matched to xfb_p
+
+* ------------------------------------------------------------------------------
+* Shaping pole
+* ------------------------------------------------------------------------------
+* Rf times the capacitors is set short of 50 ns and 95 ns because the loop adds
+* about 10 ns of its own. The range B capacitor is switched at the summing
+* node, which stays at vcm, and its free plate is shorted to senp in range A.
+xfbc_p     senp     sump     cap_cmim           w=52.7u  l=52.7u                  $ 4.17 pF, range A
+xfbc_n     senn     sumn     cap_cmim           w=52.7u  l=52.7u                  $ matched to xfbc_p
+xfbx_p     senp     fbx_p    cap_cmim           w=53.1u  l=53.1u                  $ 4.23 pF, added in range B
+xfbx_n     senn     fbx_n    cap_cmim           w=53.1u  l=53.1u                  $ matched to xfbx_p
+xsbn_p     fbx_p    rb       sump     vss  sg13_lv_nmos  w=8u     l=0.13u ng=2   $ range B switch, 0.6 V gate drive
+xsbp_p     fbx_p    ra       sump     vdd  sg13_lv_pmos  w=16u    l=0.13u ng=4   $ range B switch
+xsbn_n     fbx_n    rb       sumn     vss  sg13_lv_nmos  w=8u     l=0.13u ng=2   $ matched to xsbn_p
+xsbp_n     fbx_n    ra       sumn     vdd  sg13_lv_pmos  w=16u    l=0.13u ng=4   $ matched to xsbp_p
+xsan_p     fbx_p    ra       senp     vss  sg13_lv_nmos  w=1u     l=0.13u ng=1   $ idle plate tie, no current
+xsap_p     fbx_p    rb       senp     vdd  sg13_lv_pmos  w=2u     l=0.13u ng=1   $ idle plate tie
+xsan_n     fbx_n    ra       senn     vss  sg13_lv_nmos  w=1u     l=0.13u ng=1   $ matched to xsan_p
+xsap_n     fbx_n    rb       senn     vdd  sg13_lv_pmos  w=2u     l=0.13u ng=1   $ matched to xsap_p
 
 * ------------------------------------------------------------------------------
 * Baseline by polarity
 * ------------------------------------------------------------------------------
-* Each rref end is switched to vdd or vss, so the baseline current is
-* (vdd/2)/rref into one summing node and out of the other.
-xref_p     refp     sump     vss  rppd  w=1u  l=337.8u  b=0              $ 87 kOhm, 0.55 V baseline
-xref_n     refn     sumn     vss  rppd  w=1u  l=337.8u  b=0              $ 87 kOhm, 0.55 V baseline
-xrefp_up   refp     pp       vdd    vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=1  $ on for pn, 7 uA at under 10 mV
-xrefp_dn   refp     pp       vss    vss  sg13_lv_nmos  w=2u  l=0.13u  ng=1  $ on for pp
-xrefn_up   refn     pn       vdd    vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=1  $ on for pp
-xrefn_dn   refn     pn       vss    vss  sg13_lv_nmos  w=2u  l=0.13u  ng=1  $ on for pn
+* Each xref end is switched to vdd or vss, so (vdd/2)/xref flows into one
+* summing node and out of the other, and the baseline scales with vdd.
+xref_p     refp     sump     vss      rppd      w=1u     l=82.5u b=0              $ 21 kOhm, 0.55 V baseline
+xref_n     refn     sumn     vss      rppd      w=1u     l=82.5u b=0              $ matched to xref_p
+xrefp_up   refp     pp       vdd      vdd  sg13_lv_pmos  w=8u     l=0.13u ng=2   $ on for pn, 28 uA at 10 mV
+xrefp_dn   refp     pp       vss      vss  sg13_lv_nmos  w=4u     l=0.13u ng=1   $ on for pp
+xrefn_up   refn     pn       vdd      vdd  sg13_lv_pmos  w=8u     l=0.13u ng=2   $ on for pp
+xrefn_dn   refn     pn       vss      vss  sg13_lv_nmos  w=4u     l=0.13u ng=1   $ on for pn
 
 * ------------------------------------------------------------------------------
 * Wiring
 * ------------------------------------------------------------------------------
-Cw_sump    sump     vss  5f                                              $ wire estimate
-Cw_sumn    sumn     vss  5f                                              $ wire estimate
-Cw_d1p     d1p      vss  5f                                              $ wire estimate
-Cw_d1n     d1n      vss  5f                                              $ wire estimate
-Cw_cmsense cmsense  vss  5f                                              $ wire estimate
-Cw_cmctl   cmctl    vss  5f                                              $ wire estimate
-Cw_outp    outp     vss  20f                                             $ wire estimate
-Cw_outn    outn     vss  20f                                             $ wire estimate
+Cw_sump    sump     vss      10f                                                  $ wire estimate
+Cw_sumn    sumn     vss      10f                                                  $ wire estimate
+Cw_d1p     d1p      vss      5f                                                   $ wire estimate
+Cw_d1n     d1n      vss      5f                                                   $ wire estimate
+Cw_fbx_p   fbx_p    vss      5f                                                   $ wire estimate
+Cw_fbx_n   fbx_n    vss      5f                                                   $ wire estimate
+Cw_sgate_p sgate_p  vss      5f                                                   $ wire estimate
+Cw_sgate_n sgate_n  vss      5f                                                   $ wire estimate
+Cw_cmsense cmsense  vss      5f                                                   $ wire estimate
+Cw_cmctl   cmctl    vss      5f                                                   $ wire estimate
+Cw_outp    outp     vss      20f                                                  $ wire estimate
+Cw_outn    outn     vss      20f                                                  $ wire estimate
 .ends driver
