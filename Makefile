@@ -28,8 +28,8 @@ check: test signoff
 
 # Main job: both specification modes at tt, with ENC
 run: $(VENV)/.installed
-	signoff sim signoff/channel.toml function enc_a enc_b --corner tt | tee build/run.log
-	$(PYTHON) tools/plot_pulses.py build/signoff doc/plots/pulses_tt.png
+	signoff sim signoff/channel.toml function enc_a enc_b --corner tt
+	$(PYTHON) tools/plot_pulses.py build/signoff/channel.sim.function+enc_a+enc_b/spec/function/tt doc/plots/pulses_tt.png
 
 clean:
 	rm -rf build

@@ -38,10 +38,10 @@ xsh      csa_out  vref  outp  outn  vcm  vdd  0  ib_sh1  ra  rb  shaper1
 * ------------------------------------------------------------------------------
 * CSA opened between core and feedback network
 * ------------------------------------------------------------------------------
-xcore    in  vref  core_out  vdd  0  ib_csa  csa_core
+xcore    in  vref  core_out  x  vdd  0  ib_csa  csa_core
 vbreak   core_out  fb  dc 0  ac 0
 iinject  0  fb  dc 0  ac 0
-xfb      in  fb  csa_out  vdd  0  ra  rb  csa_feedback
+xfb      in  fb  csa_out  x  vdd  0  ra  rb  csa_feedback
 
 .control
 let pm_least = 1000

@@ -30,8 +30,28 @@ xmsh1    load_sh1  load_sh1  0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 xmbq     load_bq   load_bq   0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 xmdrv    load_drv  load_drv  0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 
+* ------------------------------------------------------------------------------
+* Second bias, solved from the zero-current state
+* ------------------------------------------------------------------------------
+* A supply ramp can start the core through junction and gate currents alone,
+* and so can leakage, within a few microseconds. This copy sits on a steady
+* supply with its core held in the zero-current state while the operating
+* point is solved. Released at the start of the transient, it must reach
+* half its current within 0.5 us, which only the start-up device achieves.
+vdd_held  vdd_held  0  {vdd}
+xheld     vdd_held  0  pn_held  pp_held  vcm_held  vref_held  held_csa  held_sh1  held_bq  held_drv  bias
+vpn_held  pn_held   0  {(1-pol)*vdd}
+vpp_held  pp_held   0  {pol*vdd}
+vheld     held_csa  held_load  0
+xmheld    held_load  held_load  0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+xmheld1   held_sh1   held_sh1   0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+xmheld2   held_bq    held_bq    0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+xmheld3   held_drv   held_drv   0  0  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+.ic v(xheld.nbias)=0 v(xheld.pbias)={vdd}
+
 .control
 tran 20n 60u
+meas tran t_held when i(vheld)=5u cross=1
 meas tran i_csa avg i(vcsa) from=50u to=60u
 meas tran i_sh1 avg i(vsh1) from=50u to=60u
 meas tran i_bq  avg i(vbq)  from=50u to=60u
@@ -39,6 +59,8 @@ meas tran i_drv avg i(vdrv) from=50u to=60u
 
 * The nominal output is 10 uA, so start-up is judged at 5 uA on the weakest output.
 let least = i_csa
+let held_ns = t_held*1e9
+echo "held_start_ns = $&held_ns"
 if i_sh1 < least
   let least = i_sh1
 end
@@ -50,7 +72,7 @@ if i_drv < least
 end
 let least_ua = least*1e6
 let csa_ua = i_csa*1e6
-if least_ua >= 5
+if (least_ua >= 5) & (held_ns < 500)
   echo "started = 1"
 else
   echo "started = 0"

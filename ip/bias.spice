@@ -42,19 +42,17 @@ Cw_vcm  vcm    vss    10f                                           $ wire estim
 * ------------------------------------------------------------------------------
 * CSA reference
 * ------------------------------------------------------------------------------
-* Each tap mixes a share of vdd, which follows the ceiling of the CSA cascode
-* node, with bias current through rppd, which follows its floor (the sink
-* degeneration drop). The replica follower takes one follower Vgs off the
-* selected tap, so the CSA cascode node idles on the tap voltage.
-xrtop   vdd    taphi  vss    rppd  w=1u  l=247u b=0                 $ divider, 0.68 vdd at taphi
-xrtaphi taphi  tapn   vss    rppd  w=1u  l=216u b=0                 $ divider, 0.40 vdd at tapn
-xrtapn  tapn   vss    vss    rppd  w=1u  l=309u b=0                 $ divider
-xmtap   tapn   pbias  vdd    vdd  sg13_lv_pmos  w=2u   l=1u  ng=1   $ half unit, 2.5 uA, drop share
+* Both taps are shares of vdd. The CSA cascode node keeps a nearly fixed
+* floor and a ceiling that follows vdd, and the replica follower takes one
+* follower Vgs off the selected tap, so that node idles on the tap voltage.
+xrtop   vdd    taphi  vss    rppd  w=1u  l=277u b=0                 $ divider, 0.70 vdd at taphi
+xrtaphi taphi  tapn   vss    rppd  w=1u  l=208u b=0                 $ divider, 0.475 vdd at tapn
+xrtapn  tapn   vss    vss    rppd  w=1u  l=438u b=0                 $ divider, 5 uA
 xmsn    tapn   pn     gate   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ tap switch, static
 xmsnp   tapn   pp     gate   vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ tap switch, static
 xmsp    taphi  pp     gate   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ tap switch, static
 xmspp   taphi  pn     gate   vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ tap switch, static
-xmrep   vdd    gate   vraw   vss  sg13_lv_nmos  w=2u   l=0.3u ng=1  $ CSA follower replica, 1/30
+xmrep   vdd    gate   vraw   vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ CSA follower replica, 1/30
 xmrepi  vraw   nbias  vss    vss  sg13_lv_nmos  w=40u  l=1u  ng=8   $ copy of xmn1, 5 uA
 Cw_gate gate   vss    5f                                            $ wire estimate
 

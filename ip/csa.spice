@@ -3,8 +3,8 @@
 * ==============================================================================
 
 .subckt csa in out ref vdd vss ib ra rb
-xcore   in     ref    fb     vdd  vss  ib  csa_core
-xfb     in     fb     out    vdd  vss  ra  rb  csa_feedback
+xcore   in     ref    fb     x    vdd  vss  ib  csa_core
+xfb     in     fb     out    x    vdd  vss  ra  rb  csa_feedback
 .ends csa
 
 * ------------------------------------------------------------------------------
@@ -13,7 +13,7 @@ xfb     in     fb     out    vdd  vss  ra  rb  csa_feedback
 * Kept apart from csa so that the loop-gain testbench can open the loop between
 * the core and this network without a copy of either.
 
-.subckt csa_feedback in fb out vdd vss ra rb
+.subckt csa_feedback in fb out x vdd vss ra rb
 
 * Range A: 0.505 pF with 3 Mohm
 xrf1    in     rfa    vss    rhigh w=0.5u l=231.5u b=0              $ unit, 0.75 Mohm
@@ -37,6 +37,18 @@ xmcbn   cbin   rb     in     vss  sg13_lv_nmos  w=80u  l=0.13u ng=16 $ about 50 
 xmcbp   cbin   ra     in     vdd  sg13_lv_pmos  w=8u   l=0.13u ng=2 $ helps near the top of the reference range
 xmtan   cbin   ra     fb     vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ shorts the idle capacitor, static
 xmtap   cbin   rb     fb     vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ shorts the idle capacitor, static
+
+* Range B compensation
+* Range B at 0 pF feeds back 0.45 of the output against 0.14 in range A, so it
+* needs 8.3 pF more on the cascode node x. The added capacitor is switched at
+* its vss plate, where an NMOS switch is fully on. In range A that plate is
+* held at x by a small gate that carries no signal current.
+xccb1   x      ccb    cap_cmim w=52.6u l=52.6u                      $ 4.15 pF
+xccb2   x      ccb    cap_cmim w=52.6u l=52.6u                      $ 4.15 pF, 8.3 pF in all
+xmccb   ccb    rb     vss    vss  sg13_lv_nmos  w=40u  l=0.13u ng=8 $ about 30 ohm, zero above 600 MHz
+xmcban  ccb    ra     x      vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ holds the idle plate, static
+xmcbap  ccb    rb     x      vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ holds the idle plate, static
+Cw_ccb  ccb    vss    10f                                           $ wire estimate
 
 * Output isolation
 * The pole-zero capacitor of the next stage (up to 10 pF) would put a pole

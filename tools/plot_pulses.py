@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plot_pulses.py -- plot of the two specification-mode pulses
+# ==============================================================================
+"""Plot outp - outn of mode A and mode B from the function testbench."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import enc  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of the function testbench at one corner")
+    parser.add_argument("png", help="picture to write")
+    parser.add_argument("--title", default="schist-shaper, schematic, tt")
+    arguments = parser.parse_args(argv)
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for name, label in (("mode_a.txt", "mode A, -100 fC, 18.5 pF"), ("mode_b.txt", "mode B, +500 fC, 40 pF")):
+        try:
+            time, value = enc.read_pulse(Path(arguments.run) / name)
+        except enc.MeasureError as error:
+            print(f"plot_pulses: {error}", file=sys.stderr)
+            return 1
+        axes.plot(time * 1e6, value, label=label)
+    for level in (-0.6, 0.6):
+        axes.axhline(level, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("outp - outn (V)")
+    axes.set_title(arguments.title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="center right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(arguments.png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
