@@ -3,7 +3,8 @@ enc_a -- equivalent noise charge, range A
 * enc_a.sp -- output noise, transfer and pulse for ENC, range A
 * ==============================================================================
 * The noise, the transfer and a small pulse are written for tools/enc.py, which
-* gives ENC as a .noise estimate.
+* gives ENC as a .noise estimate. The spectra of every device go to
+* tools/channel_figures.py for the share of each block.
 .param cdet=18.5p range=0 pol=0 charge=-10f tinj=200n
 
 .include ip/channel.spice
@@ -13,9 +14,11 @@ enc_a -- equivalent noise charge, range A
 
 
 .control
-noise v(outp,outn) vinject dec 20 100 1g
+noise v(outp,outn) vinject dec 20 100 1g 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
+set filetype=ascii
+write noise_devices.raw
 
 ac dec 20 100 1g
 wrdata ac.txt v(outp)-v(outn)

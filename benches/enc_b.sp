@@ -3,7 +3,8 @@ enc_b -- equivalent noise charge, range B
 * enc_b.sp -- output noise, transfer and pulse for ENC, range B
 * ==============================================================================
 * The noise, the transfer and a small pulse are written for tools/enc.py, which
-* gives ENC as a .noise estimate.
+* gives ENC as a .noise estimate. The spectra of every device go to
+* tools/channel_figures.py for the share of each block.
 .param cdet=40p range=1 pol=1 charge=50f tinj=200n
 
 .include ip/channel.spice
@@ -13,9 +14,11 @@ enc_b -- equivalent noise charge, range B
 
 
 .control
-noise v(outp,outn) vinject dec 20 100 1g
+noise v(outp,outn) vinject dec 20 100 1g 1
 setplot noise1
 wrdata noise.txt onoise_spectrum
+set filetype=ascii
+write noise_devices.raw
 
 ac dec 20 100 1g
 wrdata ac.txt v(outp)-v(outn)

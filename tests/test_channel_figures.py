@@ -141,3 +141,74 @@ def test_pileup_run_too_short_fails():
     value = 0.55 - shaped(time, T0, 0.99, 297e-9)
     with pytest.raises(enc.MeasureError):
         channel_figures.pileup_error(time, value, T0, 2e-6, -1)
+
+
+# ------------------------------------------------------------------------------
+# Noise breakdown
+# ------------------------------------------------------------------------------
+def write_raw(path, names, rows):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{number:.15e}" for number in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise_n.xchannel.xcsa.xcore.xmin.nsg13_lv_pmos",
+         "onoise_n.xchannel.xcsa.xcore.xmin.nsg13_lv_pmos_flicker", "onoise_n.xchannel.xbiquad.xraa.nr1",
+         "onoise_n.xchannel.xbiquad.xraa.nr1_body thermal noise", "onoise_r.xdetector.rseries",
+         "onoise_r.xdetector.rseries_thermal", "onoise_spectrum"]
+
+
+def noise_rows(core, biquad, detector, total_scale=1.0):
+    frequency = np.logspace(3, 8, 51)
+    total = total_scale * np.sqrt(core**2 + biquad**2 + detector**2)
+    return [[f, 0, core, core, biquad, biquad, detector, detector, total] for f in frequency]
+
+
+@pytest.mark.parametrize("core, biquad", [(3e-7, 1e-7), (1e-7, 3e-7)])
+def test_breakdown_shares(tmp_path, core, biquad):
+    write_raw(tmp_path / "spec.raw", NAMES, noise_rows(core, biquad, 2e-7))
+    shares, total = channel_figures.noise_shares(*channel_figures.read_ascii_raw(tmp_path / "spec.raw"))
+    band = 1e8 - 1e3
+    assert shares["csa_core"] == pytest.approx(core**2 * band, rel=1e-6)
+    assert shares["biquad"] == pytest.approx(biquad**2 * band, rel=1e-6)
+    assert shares["detector"] == pytest.approx(4e-14 * band, rel=1e-6)
+    assert sum(shares.values()) == pytest.approx(total, rel=1e-6)
+
+
+def test_breakdown_in_electrons(tmp_path, capsys):
+    write_raw(tmp_path / "spec.raw", NAMES, noise_rows(3e-7, 1e-7, 2e-7))
+    time = np.arange(0, 1.2e-6, 0.25e-9)
+    write(tmp_path / "pulse.txt", time, shaped(time, T0, 0.0624, 158e-9))
+    assert channel_figures.main(["breakdown", "--raw", str(tmp_path / "spec.raw"), "--pulse", str(tmp_path / "pulse.txt"),
+                                 "--t0", str(T0), "--charge", "10e-15", "--sign", "1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    volts_per_electron = 0.0624 / (10e-15 / enc.ELECTRON_CHARGE)
+    expected = 3e-7 * np.sqrt(1e8 - 1e3) / volts_per_electron
+    assert float(printed["enc_csa_core_e"]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_breakdown_that_does_not_add_up_fails(tmp_path):
+    write_raw(tmp_path / "spec.raw", NAMES, noise_rows(3e-7, 1e-7, 2e-7, total_scale=2.0))
+    time = np.arange(0, 1.2e-6, 0.25e-9)
+    write(tmp_path / "pulse.txt", time, shaped(time, T0, 0.0624, 158e-9))
+    assert channel_figures.main(["breakdown", "--raw", str(tmp_path / "spec.raw"), "--pulse", str(tmp_path / "pulse.txt"),
+                                 "--t0", str(T0), "--charge", "10e-15", "--sign", "1"]) == 1
+
+
+def test_truncated_raw_fails(tmp_path):
+    write_raw(tmp_path / "spec.raw", NAMES, noise_rows(3e-7, 1e-7, 2e-7))
+    text = (tmp_path / "spec.raw").read_text()
+    (tmp_path / "spec.raw").write_text(text[: len(text) // 2])
+    with pytest.raises(enc.MeasureError):
+        channel_figures.read_ascii_raw(tmp_path / "spec.raw")
+
+
+def test_raw_without_output_noise_fails(tmp_path):
+    write_raw(tmp_path / "spec.raw", NAMES[:-1], [row[:-1] for row in noise_rows(3e-7, 1e-7, 2e-7)])
+    with pytest.raises(enc.MeasureError):
+        channel_figures.noise_shares(*channel_figures.read_ascii_raw(tmp_path / "spec.raw"))

@@ -10,6 +10,7 @@ error (exit 1), and no figure is printed then.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -118,6 +119,70 @@ def run_pileup(arguments):
 
 
 # ------------------------------------------------------------------------------
+# Noise breakdown
+# ------------------------------------------------------------------------------
+# Vectors of one device's noise parts, which its total already holds
+PART = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|thermal|1overf)$| ")
+BLOCKS = (
+    ("detector", re.compile(r"^xdetector\.")),
+    ("csa_core", re.compile(r"^xchannel\.xcsa\.xcore\.")),
+    ("csa_feedback", re.compile(r"^xchannel\.xcsa\.")),
+    ("reference_filter", re.compile(r"^xchannel\.xbias\.xrf\d")),
+    ("bias", re.compile(r"^xchannel\.xbias\.")),
+    ("shaper1", re.compile(r"^xchannel\.xshaper\.")),
+    ("biquad", re.compile(r"^xchannel\.xbiquad\.")),
+    ("driver", re.compile(r"^xchannel\.xdriver\.")),
+    ("sar_load", re.compile(r"^xload[pn]\.")),
+)
+
+
+def read_ascii_raw(path):
+    """Names and values of an ngspice ASCII raw file with one real plot."""
+    try:
+        lines = Path(path).read_text().split("\n")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + index].split("\t")[2] for index in range(count)]
+        numbers = [float(word) for line in lines[lines.index("Values:") + 1:] for word in line.split()]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise enc.MeasureError(f"raw file {path}: {error or 'unreadable'}")
+    if len(numbers) != points * (count + 1) or points < enc.MINIMUM_ROWS:
+        raise enc.MeasureError(f"raw file {path}: {len(numbers)} numbers for {points} points of {count} vectors")
+    return names, np.array(numbers).reshape(points, count + 1)[:, 1:]
+
+
+def noise_shares(names, values):
+    """Output noise power of each block, integrated over the file's band."""
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise enc.MeasureError("the raw file holds no output noise spectrum")
+    frequency = values[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise enc.MeasureError("frequency does not increase in the raw file")
+    shares = dict.fromkeys([name for name, _ in BLOCKS] + ["other"], 0.0)
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum" or PART.search(name):
+            continue
+        device = re.sub(r"^onoise_([nr]\.)?", "", name)
+        block = next((block for block, pattern in BLOCKS if pattern.match(device)), "other")
+        shares[block] += float(np.trapezoid(values[:, index] ** 2, frequency))
+    total = float(np.trapezoid(values[:, names.index("onoise_spectrum")] ** 2, frequency))
+    return shares, total
+
+
+def run_breakdown(arguments):
+    names, values = read_ascii_raw(arguments.raw)
+    shares, total = noise_shares(names, values)
+    time, value = enc.read_pulse(arguments.pulse)
+    shape = enc.measure_pulse(time, value, arguments.t0, arguments.sign)
+    volts_per_electron = shape["peak"] / (abs(arguments.charge) / enc.ELECTRON_CHARGE)
+    if abs(sum(shares.values()) / total - 1) > 0.05:
+        raise enc.MeasureError(f"the device spectra add up to {sum(shares.values()) / total:.3f} of the total")
+    for block, power in shares.items():
+        print(f"enc_{block}_e = {np.sqrt(power) / volts_per_electron:.6g}")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def main(argv=None):
@@ -143,6 +208,14 @@ def main(argv=None):
     command.add_argument("--spacing", type=float, required=True)
     command.add_argument("--sign", type=int, choices=(-1, 1), required=True)
     command.set_defaults(run=run_pileup)
+
+    command = commands.add_parser("breakdown", help="ENC share of each block from a noise raw file")
+    command.add_argument("--raw", required=True, help="ASCII raw of the noise1 plot, with device vectors")
+    command.add_argument("--pulse", required=True)
+    command.add_argument("--t0", type=float, required=True)
+    command.add_argument("--charge", type=float, required=True, help="charge of the pulse, C")
+    command.add_argument("--sign", type=int, choices=(-1, 1), required=True)
+    command.set_defaults(run=run_breakdown)
 
     arguments = parser.parse_args(argv)
     try:
