@@ -43,8 +43,8 @@ xbq      sh_p  sh_n  bq_p  bq_n  vcm  vdd  0  ib_bq  ra  rb  biquad
 * of the double-injection method are made with current sources on the nets at
 * either end, and the cell needs no test port. The replica below must keep the
 * geometry of those resistors; it gives Rs at the same corner.
-iv_a  xsh.da   xsh.oa    dc 0  ac 0
-iv_b  xsh.db   xsh.ob    dc 0  ac 0
+iv_a  xsh.da   sh_p    dc 0  ac 0
+iv_b  xsh.db   sh_n    dc 0  ac 0
 iv_r  xsh.rbo  xsh.refb  dc 0  ac 0
 ii_a  0  xsh.da   dc 0  ac 0
 ii_b  0  xsh.db   dc 0  ac 0
@@ -100,12 +100,12 @@ foreach rng 0 1
       let zs = 1/i(vrs_b)
       if $code eq 0
         let vret = v(xsh.da) - v(xsh.db)
-        let vfwd = v(xsh.oa) - v(xsh.ob)
+        let vfwd = v(sh_p) - v(sh_n)
         let nsrc = 2
       end
       if $code eq 1
         let vret = v(xsh.da) + v(xsh.db)
-        let vfwd = v(xsh.oa) + v(xsh.ob)
+        let vfwd = v(sh_p) + v(sh_n)
         let nsrc = 2
       end
       if $code eq 2
@@ -145,12 +145,12 @@ foreach rng 0 1
       let zs = 1/i(vrs_b)
       if $code eq 0
         let vret = v(xsh.da) - v(xsh.db)
-        let vfwd = v(xsh.oa) - v(xsh.ob)
+        let vfwd = v(sh_p) - v(sh_n)
         let nsrc = 2
       end
       if $code eq 1
         let vret = v(xsh.da) + v(xsh.db)
-        let vfwd = v(xsh.oa) + v(xsh.ob)
+        let vfwd = v(sh_p) + v(sh_n)
         let nsrc = 2
       end
       if $code eq 2
