@@ -1,0 +1,32 @@
+ENC against its limits
+======================
+
+The ENC rows (800 e in range A at 18.5 pF, 1300 e in range B at 40 pF, at the
+worst corner) are not met yet. Each attempt is recorded here with the run that
+measured it. Every figure is a .noise estimate on the schematic, from the
+enc_a and enc_b benches.
+
+Attempt 1
+---------
+
+First cut of every block: a folded-cascode CSA with 53 dB of gain, shaper1 with
+k = 4 and two poles, the first driver. signoff sim of enc_a and enc_b at tt:
+2103 e (A) and 2406 e (B) at 27 C, 2251 e and 2749 e at 85 C. The CSA's
+Miller input capacitance of 17.5 pF and the unfiltered driver noise dominated.
+
+Attempt 2
+---------
+
+Gain-boosted CSA (76 dB, 3.1 pF input) with range-switched compensation,
+shaper1 with k = 8 and one pole, a quieter biquad, and the driver as the last
+shaping pole. signoff run of the channel configuration: 1686 e to 1933 e in
+range A and 2034 e to 2363 e in range B over the corners, worst at fast_hot and
+85 C. The breakdown of enc_a at tt, 27 C, taken before the second cut of
+shaper1 and the biquad (ENC share of each block, adding in quadrature), was
+csa_core 1291 e, bias lines reaching the CSA through its bias
+current 895 e, detector resistance 291 e, shaper1 363 e, biquad 387 e, driver
+70 e, reference filter 39 e. Inside csa_core the pair gave 650 e, the four
+booster amplifiers about 800 e and the tail bias diode 557 e. After the second
+cut of shaper1 and the biquad, a run with a noiseless CSA-like source gave
+shaper1 209 e, biquad 146 e and driver 58 e in range A, and 613 e, 560 e and
+253 e in range B.
