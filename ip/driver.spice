@@ -95,37 +95,21 @@ xsap_n     fbx_n    rb       senn     vdd  sg13_lv_pmos  w=2u     l=0.13u ng=1  
 * ------------------------------------------------------------------------------
 * Baseline by polarity
 * ------------------------------------------------------------------------------
-* Each xref end is switched to hi or lo, so the baseline is set by vdd/2 less
-* the drop of a bias current across xhigh and xlow. The bias current rises
-* hot and fast while vdd/2 rises at high supply, so the two terms cancel and
-* the baseline stays near 0.55 V at every corner, inside the SAR window.
-xref_p     refp     sump     vss      rppd      w=2u     l=21.3u b=0              $ 2.8 kOhm, 13.2 kOhm with xhigh
-xref_n     refn     sumn     vss      rppd      w=2u     l=21.3u b=0              $ matched to xref_p
-xrefp_up   refp     pp       hi       vdd  sg13_lv_pmos  w=16u    l=0.13u ng=4   $ on for pn, 0.1 kOhm
-xrefp_dn   refp     pp       lo       vss  sg13_lv_nmos  w=8u     l=0.13u ng=2   $ on for pp
-xrefn_up   refn     pn       hi       vdd  sg13_lv_pmos  w=16u    l=0.13u ng=4   $ on for pp
-xrefn_dn   refn     pn       lo       vss  sg13_lv_nmos  w=8u     l=0.13u ng=2   $ on for pn
-xhigh      vdd      hi       vss      rppd      w=2u     l=79.7u b=0              $ 10.35 kOhm, 0.21 V at 20 uA
-xlow       lo       vss      vss      rppd      w=2u     l=79.7u b=0              $ matched to xhigh
-
-* Baseline currents
-* Their gates are filtered to 30 kHz, because their noise reaches the two
-* summing nodes with opposite signs and so appears differentially.
-xbase_r    ib       nbase    vss      rhigh     w=0.5u   l=368u  b=0              $ 1 MOhm
-xbase_c    nbase    vss      cap_cmim           w=57.7u  l=57.7u                  $ 5 pF, 32 kHz
-xbase_hi   hi       nbase    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
-xbase_ref  pdiode   nbase    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
-xbase_pd   pdiode   pdiode   vdd      vdd  sg13_lv_pmos  w=16u    l=2u    ng=2   $ PMOS diode, 20 uA
-xbase_pr   pdiode   pbase    vdd      rhigh     w=0.5u   l=368u  b=0              $ 1 MOhm
-xbase_pc   vdd      pbase    cap_cmim           w=57.7u  l=57.7u                  $ 5 pF, 32 kHz
-xbase_lo   lo       pbase    vdd      vdd  sg13_lv_pmos  w=16u    l=2u    ng=2   $ copy of xbase_pd, 20 uA
+* Each xref end is switched to vdd or vss, so (vdd/2)/xref flows into one
+* summing node and out of the other. The baseline is 0.433 vdd, which keeps it
+* inside the SAR window at 1.32 V. It is taken from the supply alone because a
+* bias-current term brings the bias cell's 1/f noise straight to the output.
+xref_p     refp     sump     vss      rppd      w=1u     l=87.3u b=0              $ 22.2 kOhm, 0.52 V baseline at 1.2 V
+xref_n     refn     sumn     vss      rppd      w=1u     l=87.3u b=0              $ matched to xref_p
+xrefp_up   refp     pp       vdd      vdd  sg13_lv_pmos  w=8u     l=0.13u ng=2   $ on for pn, 28 uA at 10 mV
+xrefp_dn   refp     pp       vss      vss  sg13_lv_nmos  w=4u     l=0.13u ng=1   $ on for pp
+xrefn_up   refn     pn       vdd      vdd  sg13_lv_pmos  w=8u     l=0.13u ng=2   $ on for pp
+xrefn_dn   refn     pn       vss      vss  sg13_lv_nmos  w=4u     l=0.13u ng=1   $ on for pn
 
 * ------------------------------------------------------------------------------
 * Wiring
 * ------------------------------------------------------------------------------
 Cw_sump    sump     vss      10f                                                  $ wire estimate
-Cw_hi      hi       vss      5f                                                   $ wire estimate
-Cw_lo      lo       vss      5f                                                   $ wire estimate
 Cw_sumn    sumn     vss      10f                                                  $ wire estimate
 Cw_d1p     d1p      vss      5f                                                   $ wire estimate
 Cw_d1n     d1n      vss      5f                                                   $ wire estimate

@@ -6,12 +6,15 @@ and +0.618 V in mode B, outside the plus and minus 0.6 V window before any
 pulse.
 
 Cause: the baseline came from a resistor string switched to vdd and vss, so it
-was 0.458 vdd and rose to 0.605 V at 1.32 V.
+was 0.458 vdd, which is 0.55 V at 1.2 V but 0.605 V at 1.32 V.
 
-Fix: the switched ends of the baseline resistors now go to hi and lo, which sit
-a bias-current drop (20 uA in 10.35 kohm of rppd) inside vdd and vss. The bias
-current rises at the fast, hot corner while vdd/2 rises at high supply, and the
-two terms cancel. The baseline is now -546, -555 and -537 mV in mode A at tt,
-slow_cold and fast_hot, and the function bench passes at all three corners.
-The current sources have their gates filtered to 32 kHz, because their noise
-reaches the two summing nodes with opposite signs.
+First fix, dropped: the switched ends went to nodes a bias-current drop inside
+vdd and vss, so that the rise of the bias current at the fast, hot corner
+cancelled the rise of vdd. The baseline then held within 12 mV of 0.55 V over
+the three corners, but the 1/f noise of the bias cell reached the output
+through the drop as baseline noise, about 510 e of ENC in range B, because
+nothing after the driver filters it.
+
+Fix: the string stays on vdd and vss with a ratio of 0.433 vdd, so the
+baseline is 0.52 V at 1.2 V and stays inside the window at 1.32 V with the
+driver's offset added. The function bench passes at all three corners.
