@@ -71,21 +71,24 @@ coverage.
      - Range A at 100 fC, tt and slow_cold. An undegenerated differential
        difference pair in the driver turns off near the peak.
      - high
-     - Driver input pairs degenerated with rppd to 1.5 times their full-scale
-       input.
+     - The driver is a two-stage amplifier with rppd input and feedback
+       resistors, so its summing nodes stay at vcm and no pair sees the
+       signal swing (section 4).
      - nonlinearity_a and nonlinearity_b at slow_cold
    * - R7
      - Range B, +500 fC, slow_cold. The single-ended drive moves the first
        shaper's input common mode and squeezes its tail.
      - medium
      - First shaper input pair sized for the common mode that the pole-zero
-       network and R1 set.
+       network and R1 set. Its tail stays at 0.16 V or more with a
+       full-scale step of either sign from either reference at slow_cold.
      - nonlinearity_b at slow_cold
    * - R8
      - fast_hot with bcs cap_cmim. The gain follows 1/Cf, so a full-scale
        pulse leaves the SAR window.
      - low
-     - Cf of 0.505 pF and 2.525 pF, baselines at -0.55 V and +0.55 V.
+     - Cf of 0.505 pF and 2.525 pF. The baselines are 0.433 vdd (plus and
+       minus 0.52 V at 1.2 V), so they stay in the window at 1.32 V.
      - sensitivity rows at every corner; the function bench checks the
        plus and minus 0.6 V window
    * - R9
@@ -125,8 +128,11 @@ was done on each.
        sink degeneration drop hot, while the follower Vgs falls, so the
        cascode node idles below its floor with a fixed 0.15 V reference.
      - high
-     - See section 4.
-     - loop_csa, pulse_a and linearity_a at fast_hot
+     - The reference taps are a vdd divider less a replica of the follower
+       Vgs, and the sink drop is 0.2 V. The cascode node idles 0.16 V above
+       its floor at fast_hot. At slow_cold the 0.29 V swing fits with 20 mV
+       to 50 mV to spare.
+     - linearity_a, linearity_b, pulse_a and pulse_b at every corner
    * - S3
      - Loop benches that sweep neither range nor polarity can pass while a
        mode in use is unstable.

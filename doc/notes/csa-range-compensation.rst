@@ -11,5 +11,6 @@ capacitor makes range A slow.
 
 Fix: csa_core keeps 3.7 pF on the cascode node x, which range A at 0 pF sets,
 and the feedback network adds 8.3 pF in range B through an NMOS switch at the
-capacitor's vss plate. The range-A rise is now 36 ns, and loop_csa gives 69 to
-89 degrees in range A and 63 to 82 degrees in range B at tt.
+capacitor's vss plate. The range-A rise became 36 ns, and loop_csa gave 69 to
+89 degrees in range A and 63 to 82 degrees in range B at tt. The core's part
+was later trimmed to 3.3 pF, when the quieter booster slowed the rise again.

@@ -30,3 +30,16 @@ booster amplifiers about 800 e and the tail bias diode 557 e. After the second
 cut of shaper1 and the biquad, a run with a noiseless CSA-like source gave
 shaper1 209 e, biquad 146 e and driver 58 e in range A, and 613 e, 560 e and
 253 e in range B.
+
+Attempt 3
+---------
+
+Bias lines of csa_core filtered near 30 kHz, the mirror-side booster replaced
+by a static cascode, a quieter output-side booster. signoff sim of enc_a and
+enc_b at tt and fast_hot: 974 e to 1106 e in range A and 1835 e to 2064 e in
+range B. The breakdown of enc_a at tt, 27 C: csa_core 861 e (the input pair
+727 e, of which about 265 e a device is 1/f noise, the sink resistors about
+250 e, the loads about 265 e, the booster about 250 e), detector resistance
+339 e, bias cell 100 e. In range B about 510 e came from the bias cell's 1/f
+noise through a bias-current term in the driver baseline, which was then
+removed.
