@@ -58,15 +58,20 @@ Cw_gate gate   vss    5f                                            $ wire estim
 
 * Reference filter
 * Its resistor acts as a parallel noise current at the CSA input, so R C^2 is
-* held above 2.2e-14 Ohm F^2. It settles in about 1 ms. The gate leakage of the
-* CSA input pair flows through it and lifts vref by about 10 mV at 27 C, more
-* when hot, which is why the resistor is not made longer.
+* held above 2.2e-14 Ohm F^2 at fast_hot, where rhigh falls to 0.65 of its
+* value and the capacitor to 0.9 (3.2e-14 there). It settles in about 5 ms, so
+* every testbench starts from the operating point. The gate leakage of the CSA
+* input pair flows through it and lifts vref by about 10 mV at 27 C and 19 mV
+* at fast_hot, which is why the resistor is not made longer.
 xrf1    vraw   rf1    vss    rhigh w=0.5u l=2315u b=0               $ ten units, 7.5 Mohm
 xrf2    rf1    vref   vss    rhigh w=0.5u l=2315u b=0               $ ten units, 7.5 Mohm
-xcf1    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF, 40 pF in all
+xcf1    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF, 64 pF in all
 xcf2    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 xcf3    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 xcf4    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 xcf5    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf6    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf7    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf8    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 
 .ends bias

@@ -10,17 +10,22 @@
 xbias      ib       ib       vss      vss  sg13_lv_nmos  w=4u     l=2u    ng=1   $ unit diode, 10 uA
 xbias_r    ib       nbias    vss      rppd      w=1u     l=193u  b=0              $ 50 kOhm, bias noise filter
 xbias_c    nbias    vss      cap_cmim           w=36.5u  l=36.5u                  $ 2 pF, pole near 1.6 MHz
-xtail      tail     nbias    vss      vss  sg13_lv_nmos  w=56u    l=2u    ng=14  $ 14 units, 140 uA
-xcm_tail_a ctail_a  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
-xcm_tail_b ctail_b  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
+xtail      tail     nbias    vss      vss  sg13_lv_nmos  w=112u   l=2u    ng=28  $ 28 units, 280 uA, slews the Miller caps
+xcm_tail_a ctail_a  nbias    vss      vss  sg13_lv_nmos  w=16u    l=2u    ng=4   $ 4 units, 40 uA
+xcm_tail_b ctail_b  nbias    vss      vss  sg13_lv_nmos  w=16u    l=2u    ng=4   $ 4 units, 40 uA
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-xpair_p    d1n      sump     tail     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ weak inversion, low 1/f
-xpair_n    d1p      sumn     tail     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ matched to xpair_p
-xload_p    d1p      cmctl    vdd      vdd  sg13_lv_pmos  w=56u    l=3u    ng=7   $ 3.5 CMFB diodes, low gm
-xload_n    d1n      cmctl    vdd      vdd  sg13_lv_pmos  w=56u    l=3u    ng=7   $ matched to xload_p
+* The pair runs at twice the current that its gm needs, so that a full-scale
+* pulse at slow_cold does not steer it off while it charges the Miller
+* capacitors. The source resistors bring gm back to that of 70 uA a side.
+xpair_p    d1n      sump     srcp     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ weak inversion, low 1/f
+xpair_n    d1p      sumn     srcn     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ matched to xpair_p
+xdegen_p   srcp     tail     vss      rppd      w=4u     l=3.4u  b=0              $ 0.23 kOhm, halves gm
+xdegen_n   srcn     tail     vss      rppd      w=4u     l=3.4u  b=0              $ matched to xdegen_p
+xload_p    d1p      cmctl    vdd      vdd  sg13_lv_pmos  w=112u   l=3u    ng=14  $ 3.5 CMFB diodes, 140 uA, low gm
+xload_n    d1n      cmctl    vdd      vdd  sg13_lv_pmos  w=112u   l=3u    ng=14  $ matched to xload_p
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
@@ -56,11 +61,11 @@ xsense_p   senp     cmsense  vss      rppd      w=1u     l=385u  b=0            
 xsense_n   senn     cmsense  vss      rppd      w=1u     l=385u  b=0              $ matched to xsense_p
 xsense_cp  senp     cmsense  cap_cmim           w=25.8u  l=25.8u                  $ 1 pF, cancels the gate pole
 xsense_cn  senn     cmsense  cap_cmim           w=25.8u  l=25.8u                  $ matched to xsense_cp
-xcm_a      cmctl    cmsense  ctail_a  vss  sg13_lv_nmos  w=56u    l=2u    ng=8   $ current density of the pair
-xcm_b      cmref    vcm      ctail_b  vss  sg13_lv_nmos  w=56u    l=2u    ng=8   $ matched to xcm_a
+xcm_a      cmctl    cmsense  ctail_a  vss  sg13_lv_nmos  w=112u   l=2u    ng=16  $ current density of the pair
+xcm_b      cmref    vcm      ctail_b  vss  sg13_lv_nmos  w=112u   l=2u    ng=16  $ matched to xcm_a
 xcm_degen  ctail_a  ctail_b  vss      rppd      w=1u     l=115u  b=0              $ 30 kOhm, common-mode loop gain
-xcm_diode  cmctl    cmctl    vdd      vdd  sg13_lv_pmos  w=16u    l=3u    ng=2   $ 20 uA, two load fingers
-xcm_dummy  cmref    cmref    vdd      vdd  sg13_lv_pmos  w=16u    l=3u    ng=2   $ matches xcm_diode
+xcm_diode  cmctl    cmctl    vdd      vdd  sg13_lv_pmos  w=32u    l=3u    ng=4   $ 40 uA, four load fingers
+xcm_dummy  cmref    cmref    vdd      vdd  sg13_lv_pmos  w=32u    l=3u    ng=4   $ matches xcm_diode
 
 * ------------------------------------------------------------------------------
 * Gain network
@@ -79,14 +84,14 @@ xfb_n      senn     sumn     vss      rppd      w=2u     l=77.1u b=0            
 * Rf times the capacitors is set short of 50 ns and 95 ns because the loop adds
 * about 10 ns of its own. The range B capacitor is switched at the summing
 * node, which stays at vcm, and its free plate is shorted to senp in range A.
-xfbc_p     senp     sump     cap_cmim           w=52.7u  l=52.7u                  $ 4.17 pF, range A
-xfbc_n     senn     sumn     cap_cmim           w=52.7u  l=52.7u                  $ matched to xfbc_p
+xfbc_p     senp     sump     cap_cmim           w=54.0u  l=54.0u                  $ 4.38 pF, range A
+xfbc_n     senn     sumn     cap_cmim           w=54.0u  l=54.0u                  $ matched to xfbc_p
 xfbx_p     senp     fbx_p    cap_cmim           w=53.1u  l=53.1u                  $ 4.23 pF, added in range B
 xfbx_n     senn     fbx_n    cap_cmim           w=53.1u  l=53.1u                  $ matched to xfbx_p
-xsbn_p     fbx_p    rb       sump     vss  sg13_lv_nmos  w=8u     l=0.13u ng=2   $ range B switch, 0.6 V gate drive
-xsbp_p     fbx_p    ra       sump     vdd  sg13_lv_pmos  w=16u    l=0.13u ng=4   $ range B switch
-xsbn_n     fbx_n    rb       sumn     vss  sg13_lv_nmos  w=8u     l=0.13u ng=2   $ matched to xsbn_p
-xsbp_n     fbx_n    ra       sumn     vdd  sg13_lv_pmos  w=16u    l=0.13u ng=4   $ matched to xsbp_p
+xsbn_p     fbx_p    rb       sump     vss  sg13_lv_nmos  w=32u    l=0.13u ng=8   $ range B switch at vcm, under 2 ns at slow_cold
+xsbp_p     fbx_p    ra       sump     vdd  sg13_lv_pmos  w=64u    l=0.13u ng=16  $ range B switch
+xsbn_n     fbx_n    rb       sumn     vss  sg13_lv_nmos  w=32u    l=0.13u ng=8   $ matched to xsbn_p
+xsbp_n     fbx_n    ra       sumn     vdd  sg13_lv_pmos  w=64u    l=0.13u ng=16  $ matched to xsbp_p
 xsan_p     fbx_p    ra       senp     vss  sg13_lv_nmos  w=1u     l=0.13u ng=1   $ idle plate tie, no current
 xsap_p     fbx_p    rb       senp     vdd  sg13_lv_pmos  w=2u     l=0.13u ng=1   $ idle plate tie
 xsan_n     fbx_n    ra       senn     vss  sg13_lv_nmos  w=1u     l=0.13u ng=1   $ matched to xsan_p
@@ -96,11 +101,11 @@ xsap_n     fbx_n    rb       senn     vdd  sg13_lv_pmos  w=2u     l=0.13u ng=1  
 * Baseline by polarity
 * ------------------------------------------------------------------------------
 * Each xref end is switched to vdd or vss, so (vdd/2)/xref flows into one
-* summing node and out of the other. The baseline is 0.433 vdd, which keeps it
+* summing node and out of the other. The baseline is 0.42 vdd, which keeps it
 * inside the SAR window at 1.32 V. It is taken from the supply alone because a
 * bias-current term brings the bias cell's 1/f noise straight to the output.
-xref_p     refp     sump     vss      rppd      w=1u     l=87.3u b=0              $ 22.2 kOhm, 0.52 V baseline at 1.2 V
-xref_n     refn     sumn     vss      rppd      w=1u     l=87.3u b=0              $ matched to xref_p
+xref_p     refp     sump     vss      rppd      w=1u     l=90.0u b=0              $ 22.9 kOhm, 0.505 V baseline at 1.2 V
+xref_n     refn     sumn     vss      rppd      w=1u     l=90.0u b=0              $ matched to xref_p
 xrefp_up   refp     pp       vdd      vdd  sg13_lv_pmos  w=8u     l=0.13u ng=2   $ on for pn, 28 uA at 10 mV
 xrefp_dn   refp     pp       vss      vss  sg13_lv_nmos  w=4u     l=0.13u ng=1   $ on for pp
 xrefn_up   refn     pn       vdd      vdd  sg13_lv_pmos  w=8u     l=0.13u ng=2   $ on for pp
