@@ -4,6 +4,9 @@ baseline -- differential output baseline against its nominal
 * ==============================================================================
 * The nominal baseline is -0.42 vdd for negative charge (pol = 0) and
 * +0.42 vdd for positive charge (pol = 1), -0.504 V and +0.504 V at 1.2 V.
+* Both ranges are run, because the copy network of the pole-zero draws a
+* different current from its reference follower in each, and the offset of
+* larger size is printed.
 .param cdet=18.5p range=0 pol=0 charge=0 tinj=200n
 
 .include ip/channel.spice
@@ -19,8 +22,21 @@ rnominal  nominal  0  1meg
 .control
 tran 1n 1u
 let offset = v(outp) - v(outn) - v(nominal)
-meas tran offset_v avg offset from=0.5u to=1u
-let offset_mv = offset_v*1e3
+meas tran offset_a avg offset from=0.5u to=1u
+set offset_first = $&offset_a
+
+alterparam range = 1
+reset
+tran 1n 1u
+let offset = v(outp) - v(outn) - v(nominal)
+meas tran offset_b avg offset from=0.5u to=1u
+
+let offset_a = $offset_first
+if abs(offset_a) > abs(offset_b)
+  let offset_mv = offset_a*1e3
+else
+  let offset_mv = offset_b*1e3
+end
 print offset_mv
 .endc
 .end
