@@ -141,3 +141,90 @@ was done on each.
        the least margin. loop_csa runs both polarities at each point of its
        row.
      - loop_csa, loop_shaper1, loop_biquad, loop_driver
+
+4 Changes after the review
+==========================
+
+The built design departs from the plan in the points below. Each change has a
+design note in doc/notes.
+
+* The CSA core is a gain-boosted folded cascode with one booster on the
+  output-side cascode and a static cascode on the mirror side, with its bias
+  lines filtered near 30 kHz. Its high-impedance node x is a port, and the
+  feedback network adds 8.3 pF of compensation there in range B.
+* The CSA reference taps are shares of vdd less a replica of the follower's
+  Vgs, filtered by 15 Mohm and 64 pF.
+* The pole-zero network has k = 8, shaper1 has one pole, the biquad two, and
+  the driver is the fourth and last pole.
+* The driver is a two-stage amplifier with resistive feedback, gain 2, and a
+  baseline of 0.42 vdd (0.504 V at 1.2 V) from a resistor string switched by
+  pol, so that it stays inside the SAR window at 1.32 V.
+
+The changes were reviewed in the same way as the plan, by a reviewer with no
+part in them, who simulated the failing cases. The table gives each case, its
+severity, what was done and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Range A, -100 fC, slow_cold. The driver's Miller capacitors took 43 uA
+       each while slewing, which steered its 95 uA input pair off, so
+       nonlinearity_a was 0.991 % and 1.67 % at ss with bcs passives.
+     - high
+     - The input pair runs at twice its former current with rppd source
+       degeneration, so gm is unchanged. nonlinearity_a at slow_cold is now
+       0.08 %.
+     - linearity_a at every corner
+   * - V2
+     - Range B at slow_cold. The range switches at vcm have 0.57 V of gate
+       drive, so their resistance adds 15 ns to 21 ns of delay that does not
+       follow rppd times cap_cmim. peaking_b was 359.8 ns against 360 ns.
+     - medium
+     - The driver's switches were widened four times. The switches of
+       shaper1 and the biquad are listed in signoff/pending.
+     - pulse_b and linearity_b at slow_cold
+   * - V3
+     - ENC at fast_hot, 85 C: 1105 e (A) and 1967 e (B). The pair alone gives
+       820 e in range A, and the booster, the loads and the sinks add 423 e.
+     - high
+     - Not fixed. Recorded as attempt 3 in the ENC note and listed in
+       signoff/pending.
+     - enc_a and enc_b with the share of each block
+   * - V4
+     - Supply to differential output at tt: 0.42 V/V at 1 kHz and 0.87 V/V
+       at 1 MHz in range A, through the baseline string and a path in the CSA.
+     - medium
+     - Not fixed. No row covers supply rejection, and the datasheet says so.
+     - not covered
+   * - V5
+     - Mode B at fast_hot. The baseline was +0.585 V, 2.4 sigma of mismatch
+       from the window edge.
+     - low
+     - Baseline lowered to 0.42 vdd.
+     - function at every corner
+   * - V6
+     - The reference follower of the pole-zero copy network is 12 mV to
+       27 mV off at slow_cold, which moves the range-B baseline by up to
+       -27 mV. The baseline bench ran range A only.
+     - low
+     - The baseline bench now runs both ranges and prints the larger offset.
+       The follower is not changed yet.
+     - baseline (stretch row)
+   * - V7
+     - The reference filter met R C^2 of 2.2e-14 Ohm F^2 only at tt. At
+       fast_hot it was 1.26e-14.
+     - low
+     - Filter capacitor raised to 64 pF, 3.2e-14 at fast_hot.
+     - enc_b at fast_hot with the reference-filter share
+   * - V8
+     - Sensitivity at slow_cold below the stretch rows, through V1 and V2.
+     - low
+     - Range A is 9.2 mV/fC after the fix of V1. Range B waits for V2.
+     - sensitivity rows (stretch)
