@@ -7,30 +7,31 @@
 * ------------------------------------------------------------------------------
 * Pole-zero network
 * ------------------------------------------------------------------------------
-* Rpz = Rf/8 and Cpz = 8 Cf in each range, built from the Rf unit and
-* from four-unit Cf squares.
-xrpz1    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ two units in parallel, 0.375 Mohm
+* Rpz = Rf/16 and Cpz = 16 Cf in range A, Rf/8 and 8 Cf in range B, built
+* from the Rf unit and from four-unit Cf squares. The larger ratio in range A
+* lowers the input-referred noise of R1 and Rpz.
+xrpz1    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ 4 units in parallel, 0.188 Mohm
 xrpz2    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzb1   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ eight more units, range B
+xrpz3    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ unit
+xrpz4    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ unit
+xrpzb1   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ 6 more units, range B
 xrpzb2   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzb3   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzb4   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzb5   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzb6   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzb7   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzb8   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xspzrn   pzr    rb    sa     vss  sg13_lv_nmos w=6u l=0.13u ng=3    $ range B switch, Ron under 1 % of Rpz
 xspzrp   pzr    ra    sa     vdd  sg13_lv_pmos w=12u l=0.13u ng=6   $ PMOS half, twice the NMOS
-xcpz1    in     sa                cap_cmim w=36.6u l=36.6u          $ two units, 4.04 pF, range A
+xcpz1    in     sa                cap_cmim w=36.6u l=36.6u          $ 4 units, 8.04 pF, range A
 xcpz2    in     sa                cap_cmim w=36.6u l=36.6u          $ unit
-xcpzb1   in     pzc               cap_cmim w=36.6u l=36.6u          $ eight more units, range B
+xcpz3    in     sa                cap_cmim w=36.6u l=36.6u          $ unit
+xcpz4    in     sa                cap_cmim w=36.6u l=36.6u          $ unit
+xcpzb1   in     pzc               cap_cmim w=36.6u l=36.6u          $ 6 more units, range B
 xcpzb2   in     pzc               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzb3   in     pzc               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzb4   in     pzc               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzb5   in     pzc               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzb6   in     pzc               cap_cmim w=36.6u l=36.6u          $ unit
-xcpzb7   in     pzc               cap_cmim w=36.6u l=36.6u          $ unit
-xcpzb8   in     pzc               cap_cmim w=36.6u l=36.6u          $ unit
 xspzcn   pzc    rb    sa     vss  sg13_lv_nmos w=20u l=0.13u ng=10  $ keeps Ron Cpz near 1 ns
 xspzcp   pzc    ra    sa     vdd  sg13_lv_pmos w=40u l=0.13u ng=20  $ PMOS half, twice the NMOS
 xtpzcn   pzc    ra    in     vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle units
@@ -43,36 +44,38 @@ xtpzcp   pzc    rb    in     vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half,
 * so the copy resistors hang on a local follower of ref. The copy capacitors
 * go to vss to keep the input common-mode step off the CSA reference.
 xmrt     rtail  pb    vdd    vdd  sg13_lv_pmos w=16u l=1u ng=4      $ four units, 20 uA
-xmr1     rd     ref   rtail  vdd  sg13_lv_pmos w=20u l=0.5u ng=4    $ weak inversion, keeps headroom at 0.45 V
-xmr2     rbo    refb  rtail  vdd  sg13_lv_pmos w=20u l=0.5u ng=4    $ matched to xmr1
-xmr3     rd     rd    vss    vss  sg13_lv_nmos w=4u l=1u ng=1       $ mirror load
-xmr4     rbo    rd    vss    vss  sg13_lv_nmos w=4u l=1u ng=1       $ matched to xmr3
+xmr1     rd     ref   rtail  vdd  sg13_lv_pmos w=40u l=2u ng=8      $ weak inversion, large area for 1/f
+xmr2     rbo    refb  rtail  vdd  sg13_lv_pmos w=40u l=2u ng=8      $ matched to xmr1
+xmr3     rd     rd    sr3    vss  sg13_lv_nmos w=4u l=1u ng=1       $ mirror load
+xmr4     rbo    rd    sr4    vss  sg13_lv_nmos w=4u l=1u ng=1       $ matched to xmr3
+xrr3     sr3    vss   vss         rppd w=1u l=38.82u b=0            $ degeneration, 10 kohm
+xrr4     sr4    vss   vss         rppd w=1u l=38.82u b=0            $ matched to xrr3
 xrsr     rbo    refb  vss         rppd w=2u l=2u b=0                $ loop injection point, as xrsa
 xcrb     refb   vss               cap_cmim w=18.3u l=18.3u          $ follower load, 0.5 pF
-xmpb     pb     ib    vss    vss  sg13_lv_nmos w=2u l=1u ng=1       $ half unit, 5 uA
+xmpb     pb     nb    vss    vss  sg13_lv_nmos w=2u l=1u ng=1       $ half unit, 5 uA
 xmpbd    pb     pb    vdd    vdd  sg13_lv_pmos w=4u l=1u ng=1       $ PMOS bias diode
 xrpzc1   refb   sb    vss         rhigh w=0.5u l=231.5u b=0         $ copy of xrpz
 xrpzc2   refb   sb    vss         rhigh w=0.5u l=231.5u b=0         $ unit
+xrpzc3   refb   sb    vss         rhigh w=0.5u l=231.5u b=0         $ unit
+xrpzc4   refb   sb    vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzcb1  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ copy of xrpzb
 xrpzcb2  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzcb3  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzcb4  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzcb5  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzcb6  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzcb7  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzcb8  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xspzrcn  pzrc   rb    sb     vss  sg13_lv_nmos w=6u l=0.13u ng=3    $ copy of xspzr
 xspzrcp  pzrc   ra    sb     vdd  sg13_lv_pmos w=12u l=0.13u ng=6   $ PMOS half, twice the NMOS
 xcpzc1   sb     vss               cap_cmim w=36.6u l=36.6u          $ copy of xcpz
 xcpzc2   sb     vss               cap_cmim w=36.6u l=36.6u          $ unit
+xcpzc3   sb     vss               cap_cmim w=36.6u l=36.6u          $ unit
+xcpzc4   sb     vss               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzcb1  pzcc   vss               cap_cmim w=36.6u l=36.6u          $ copy of xcpzb
 xcpzcb2  pzcc   vss               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzcb3  pzcc   vss               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzcb4  pzcc   vss               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzcb5  pzcc   vss               cap_cmim w=36.6u l=36.6u          $ unit
 xcpzcb6  pzcc   vss               cap_cmim w=36.6u l=36.6u          $ unit
-xcpzcb7  pzcc   vss               cap_cmim w=36.6u l=36.6u          $ unit
-xcpzcb8  pzcc   vss               cap_cmim w=36.6u l=36.6u          $ unit
 xspzccn  pzcc   rb    sb     vss  sg13_lv_nmos w=20u l=0.13u ng=10  $ copy of xspzc
 xspzccp  pzcc   ra    sb     vdd  sg13_lv_pmos w=40u l=0.13u ng=20  $ PMOS half, twice the NMOS
 xtpzcc   pzcc   ra    vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle units
@@ -80,30 +83,32 @@ xtpzcc   pzcc   ra    vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the
 * ------------------------------------------------------------------------------
 * Feedback
 * ------------------------------------------------------------------------------
-* G1 = Cpz/C1 and tau1 = R1 C1 in both ranges. tau1 is about three times the
-* biquad poles, which lowers the noise of R1 and of the biquad.
-xr1a     outn   sa    vss         rppd w=1u l=197.7u b=0            $ range A, 51 kohm
-xr1xa    outn   r1xa  vss         rppd w=1u l=150.7u b=0            $ added in range B, 39 kohm
-xsr1an   r1xa   rb    sa     vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ Ron under 1 % of R1
-xsr1ap   r1xa   ra    sa     vdd  sg13_lv_pmos w=4u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xc1a     outn   sa                cap_cmim w=28.44u l=28.44u        $ range A, 1.21 pF
-xc1xa1   outn   c1xa              cap_cmim w=30.47u l=30.47u        $ four more units, range B
-xc1xa2   outn   c1xa              cap_cmim w=30.47u l=30.47u        $ unit
-xc1xa3   outn   c1xa              cap_cmim w=30.47u l=30.47u        $ unit
-xc1xa4   outn   c1xa              cap_cmim w=30.47u l=30.47u        $ unit
+* G1 = Cpz/C1 and tau1 = R1 C1. In range B tau1 is several times the biquad
+* poles, which lowers the noise of R1 and lets the biquad run at a lower
+* gain. Range A keeps a shorter tau1, because a faster biquad pulse drives
+* the driver into compression at slow_cold.
+xr1a     outn   sa    vss         rppd w=1u l=168.2u b=0            $ both ranges, 43.3 kohm
+xr1xa    outn   r1xa  vss         rppd w=1u l=278u b=0              $ added in range A, 72 kohm
+xsr1an   r1xa   ra    sa     vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ small against 72 kohm
+xsr1ap   r1xa   rb    sa     vdd  sg13_lv_pmos w=4u l=0.13u ng=2    $ PMOS half, twice the NMOS
+xc1a     outn   sa                cap_cmim w=39.13u l=39.13u        $ range A, 2.3 pF
+xc1xa1   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ four more units, range B
+xc1xa2   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xa3   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xa4   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
 xsc1an   c1xa   rb    sa     vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ range B switch
 xsc1ap   c1xa   ra    sa     vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ PMOS half, twice the NMOS
 xtc1an   c1xa   ra    outn   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle units
 xtc1ap   c1xa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xr1b     outp   sb    vss         rppd w=1u l=197.7u b=0            $ matched to xr1a
-xr1xb    outp   r1xb  vss         rppd w=1u l=150.7u b=0            $ matched to xr1xa
-xsr1bn   r1xb   rb    sb     vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ matched switch
-xsr1bp   r1xb   ra    sb     vdd  sg13_lv_pmos w=4u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xc1b     outp   sb                cap_cmim w=28.44u l=28.44u        $ matched to xc1a
-xc1xb1   outp   c1xb              cap_cmim w=30.47u l=30.47u        $ unit
-xc1xb2   outp   c1xb              cap_cmim w=30.47u l=30.47u        $ unit
-xc1xb3   outp   c1xb              cap_cmim w=30.47u l=30.47u        $ unit
-xc1xb4   outp   c1xb              cap_cmim w=30.47u l=30.47u        $ unit
+xr1b     outp   sb    vss         rppd w=1u l=168.2u b=0            $ matched to xr1a
+xr1xb    outp   r1xb  vss         rppd w=1u l=278u b=0              $ matched to xr1xa
+xsr1bn   r1xb   ra    sb     vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ matched switch
+xsr1bp   r1xb   rb    sb     vdd  sg13_lv_pmos w=4u l=0.13u ng=2    $ PMOS half, twice the NMOS
+xc1b     outp   sb                cap_cmim w=39.13u l=39.13u        $ matched to xc1a
+xc1xb1   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xb2   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xb3   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xb4   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
 xsc1bn   c1xb   rb    sb     vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ matched switch
 xsc1bp   c1xb   ra    sb     vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ PMOS half, twice the NMOS
 xtc1bn   c1xb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ matched switch
@@ -114,7 +119,7 @@ xtc1bp   c1xb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half,
 * ------------------------------------------------------------------------------
 xm1a     d1a    sa    tail   vss  sg13_lv_nmos w=96u l=1.4u ng=16   $ weak inversion, large area for 1/f
 xm1b     d1b    sb    tail   vss  sg13_lv_nmos w=96u l=1.4u ng=16   $ matched to xm1a
-xmtail   tail   ib    vss    vss  sg13_lv_nmos w=40u l=1u ng=10     $ 10 units, 100 uA
+xmtail   tail   nb    vss    vss  sg13_lv_nmos w=40u l=1u ng=10     $ 10 units, 100 uA
 xm3a     d1a    cm1   vdd    vdd  sg13_lv_pmos w=48u l=1u ng=8      $ long load, 50 uA
 xm3b     d1b    cm1   vdd    vdd  sg13_lv_pmos w=48u l=1u ng=8      $ matched to xm3a
 xrcm1a   d1a    cm1   vss         rppd w=0.5u l=192u b=0            $ sets the stage-one common mode, 100 kohm
@@ -160,7 +165,7 @@ xcsna    outp   cms               cap_cmim w=8.2u l=8.2u            $ sense feed
 xcsnb    outn   cms               cap_cmim w=8.2u l=8.2u            $ matched to xcsna
 xm6a     m6     cms   ctail  vss  sg13_lv_nmos w=4u l=1u ng=1       $ error pair
 xm6b     vdd    vcm   ctail  vss  sg13_lv_nmos w=4u l=1u ng=1       $ matched to xm6a
-xmctail  ctail  ib    vss    vss  sg13_lv_nmos w=4u l=1u ng=1       $ one unit, 10 uA
+xmctail  ctail  nb    vss    vss  sg13_lv_nmos w=4u l=1u ng=1       $ one unit, 10 uA
 xm7      m6     m6    vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=2     $ low Vsg keeps xm6a saturated
 xm8      cmc    m6    vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=2     $ mirror, 5 uA
 xm9      cmc    cmc   vss    vss  sg13_lv_nmos w=1u l=1u ng=1       $ diode, 5 uA sets the sinks
@@ -169,6 +174,11 @@ xm9      cmc    cmc   vss    vss  sg13_lv_nmos w=1u l=1u ng=1       $ diode, 5 u
 * Bias
 * ------------------------------------------------------------------------------
 xmbias   ib     ib    vss    vss  sg13_lv_nmos w=4u l=1u ng=1       $ unit diode, takes 10 uA from the bias cell
+* The mirrors take their gate through a low-pass filter, because bias
+* noise that moves the output common mode turns partly differential
+* on the unequal source impedances of the two inputs.
+xrnb     ib     nb    vss         rppd w=0.5u l=192u b=0            $ bias filter, 100 kohm
+xcnb     nb     vss               cap_cmim w=63u l=63u              $ bias filter, 6 pF
 
 * ------------------------------------------------------------------------------
 * Wiring
