@@ -43,3 +43,23 @@ range B. The breakdown of enc_a at tt, 27 C: csa_core 861 e (the input pair
 339 e, bias cell 100 e. In range B about 510 e came from the bias cell's 1/f
 noise through a bias-current term in the driver baseline, which was then
 removed.
+
+Attempt 4
+---------
+
+Third cut of shaper1 and the biquad (pole-zero ratio 16 in range A, lower
+biquad resistors, filtered bias mirrors), the driver without a bias-current
+term in its baseline, and the reference filter at 64 pF. signoff run of the
+channel configuration (runs/channel-signoff.md): 931 e to 1084 e in range A,
+worst at fast_hot and 85 C, and 1655 e to 1863 e in range B, worst at
+slow_cold and 85 C. The shares of enc_a at fast_hot, 85 C: csa_core 967 e,
+detector resistance 408 e, shaper1 190 e, csa_feedback 157 e, biquad 120 e,
+driver 67 e, reference filter 30 e, bias 18 e. The shares of enc_b at
+slow_cold, 85 C: csa_core 1484 e, shaper1 648 e, csa_feedback 507 e, biquad
+500 e, detector resistance 487 e, driver 322 e.
+
+The input pair of the CSA is the largest single source in both ranges. At
+0.66 mA a side its thermal and 1/f noise alone come near the range-A limit at
+fast_hot, so the next attempt has to raise the pair's current within the 4 mW
+power row (3.35 mW at tt now) or trade its area for less 1/f noise, and then
+lower the gm of the CSA loads and sinks and of the shaper loads.
