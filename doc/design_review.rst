@@ -33,8 +33,9 @@ coverage.
        node into triode, clipping near 100 to 175 fC.
      - high
      - NMOS follower inside the CSA loop lifts the cascode node one Vgs above
-       the output. The polarity selects the reference (about 0.15 V for
-       negative and 0.45 V for positive charge).
+       the output. The polarity selects the reference (0.28 V for negative
+       and 0.51 V for positive charge at tt), a vdd tap less a replica of
+       the follower Vgs.
      - nonlinearity_b and pulse_b at every corner; function bench (both
        modes)
    * - R2
@@ -48,8 +49,9 @@ coverage.
      - ENC in range A at fast_hot and 85 C with 1.2 mA in the CSA and the
        range-B capacitor hanging on the input.
      - medium
-     - CSA pair at 0.7 mA a side. The range-B feedback capacitor is switched
-       at its input plate. Input node at or below 4.5 pF.
+     - CSA pair at 0.66 mA a side. The range-B feedback capacitor is
+       switched at its input plate. The CSA's own input capacitance is about
+       2 pF with x held, 4.3 pF open loop at 1 MHz. ENC is still missed (V3).
      - enc_a at fast_hot and 85 C
    * - R4
      - ENC in range B. The first shaper's resistor R1 acts as 4kT/(R1 k^2) at
