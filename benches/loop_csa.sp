@@ -38,7 +38,8 @@ xsh      csa_out  vref  outp  outn  vcm  vdd  0  ib_sh1  ra  rb  shaper1
 * ------------------------------------------------------------------------------
 * CSA opened between core and feedback network
 * ------------------------------------------------------------------------------
-xcore    in  vref  core_out  x  vdd  0  ib_csa  csa_core
+xcbias   ib_csa  pbf  ibf  pcasf  freff  ncasmf  nf  vdd  0  csa_bias
+xcore    in  vref  core_out  x  vdd  0  pbf  ibf  pcasf  freff  ncasmf  nf  csa_core
 vbreak   core_out  fb  dc 0  ac 0
 iinject  0  fb  dc 0  ac 0
 xfb      in  fb  csa_out  x  vdd  0  ra  rb  csa_feedback

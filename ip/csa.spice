@@ -3,7 +3,8 @@
 * ==============================================================================
 
 .subckt csa in out ref vdd vss ib ra rb
-xcore   in     ref    fb     x    vdd  vss  ib  csa_core
+xcbias  ib     pbf    ibf    pcasf  freff  ncasmf  nf  vdd  vss  csa_bias
+xcore   in     ref    fb     x    vdd  vss  pbf  ibf  pcasf  freff  ncasmf  nf  csa_core
 xfb     in     fb     out    x    vdd  vss  ra  rb  csa_feedback
 .ends csa
 

@@ -126,6 +126,7 @@ PART = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|thermal|1overf)
 BLOCKS = (
     ("detector", re.compile(r"^xdetector\.")),
     ("csa_core", re.compile(r"^xchannel\.xcsa\.xcore\.")),
+    ("csa_bias", re.compile(r"^xchannel\.xcsa\.xcbias\.")),
     ("csa_feedback", re.compile(r"^xchannel\.xcsa\.")),
     ("reference_filter", re.compile(r"^xchannel\.xbias\.xrf\d")),
     ("bias", re.compile(r"^xchannel\.xbias\.")),

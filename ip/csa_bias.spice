@@ -1,0 +1,51 @@
+* ==============================================================================
+* csa_bias.spice -- bias lines and their filters for csa_core
+* ==============================================================================
+
+.subckt csa_bias ib pbf ibf pcasf freff ncasmf nf vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias from ib
+* ------------------------------------------------------------------------------
+* Every NMOS copy of ib carries the same rppd drop as the folding sinks, so
+* the large ratio still holds.
+xmbias  ib     ib     sb0    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
+xrb0    sb0    vss    vss    rppd  w=1u   l=77u  b=0                   $ 20 kohm, 0.2 V
+xmbp    pb     ib     sb1    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
+xrb1    sb1    vss    vss    rppd  w=1u   l=77u  b=0                   $ 20 kohm, 0.2 V
+xmpb    pb     pb     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ PMOS unit, 10 uA
+xmbc    pcas   ib     sb2    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
+xrb2    sb2    vss    vss    rppd  w=1u   l=77u  b=0                   $ 20 kohm, 0.2 V
+xmpcd   pcas   pcas   sp3    vdd  sg13_lv_pmos  w=32u   l=0.5u ng=4    $ load cascode replica, 10 uA
+xrp3    vdd    sp3    vss    rppd  w=1u   l=46u  b=0                   $ 12 kohm, 0.12 V across the load mirror
+xmpf    nf     pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
+xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=4u    l=1u   ng=1    $ follower sink reference
+
+* Folding-node reference and m-side cascode gate
+* One unit current sets fref across xrfr and, one cascode Vgs above it, the
+* gate of the m-side cascode, so foldm sits near fref without a booster.
+xmpr    ncasr  pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
+xmcr    ncasr  ncasr  fref   vss  sg13_lv_nmos  w=27u   l=0.5u ng=3    $ current density of xmcm
+xrfr    fref   vss    vss    rppd  w=1u   l=139u b=0                   $ 36 kohm, sink drop plus 0.16 V
+
+* ------------------------------------------------------------------------------
+* Bias line filters
+* ------------------------------------------------------------------------------
+* Noise on the tail gate moves the tail node, which reaches the input through
+* the pair's gate-source capacitance. Noise on fref moves both folding nodes,
+* which reach the input through the pair's gate-drain capacitance. Each line is
+* therefore filtered near 30 kHz. A lower corner needs a longer resistor, and
+* the gate leakage of the capacitor and of the gates it feeds then shifts the
+* bias (12 mV on ibf at fast_hot already).
+xrpf    pb     pbf    vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
+xcpf    vdd    pbf    vdd    vdd  sg13_lv_pmos  w=240u  l=4u   ng=24   $ 11 pF, short fingers for low channel noise
+xrnf    ib     ibf    vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
+xcnf    vss    ibf    vss    vss  sg13_lv_nmos  w=200u  l=4u   ng=20   $ 9 pF
+xrcf    pcas   pcasf  vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
+xccf    vdd    pcasf  vdd    vdd  sg13_lv_pmos  w=200u  l=4u   ng=20   $ 9 pF
+xrff    fref   freff  vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
+xcff    vss    freff  vss    vss  sg13_lv_nmos  w=240u  l=4u   ng=24   $ 10 pF, low gate voltage keeps leakage small
+xrcr    ncasr  ncasmf vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
+xccr    vss    ncasmf vss    vss  sg13_lv_nmos  w=240u  l=4u   ng=24   $ 11 pF
+
+.ends csa_bias
