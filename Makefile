@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test signoff run clean
+.PHONY: all check test signoff run enc-floor clean
 
 all: check
 
@@ -31,6 +31,10 @@ check: test signoff
 run: $(VENV)/.installed
 	-signoff sim signoff/channel.toml function enc_a enc_b --corner tt
 	$(PYTHON) tools/plot_pulses.py build/signoff/channel.sim.function+enc_a+enc_b/spec/function/tt doc/plots/pulses_tt.png
+
+# Floor of the input pair, the detector resistance and Rf, recorded in runs/
+enc-floor: $(VENV)/.installed
+	$(PYTHON) tools/enc_floor.py --out runs/enc-floor.md
 
 clean:
 	rm -rf build
