@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test signoff run enc-floor clean
+.PHONY: all check test signoff run enc-floor crossings clean
 
 all: check
 
@@ -35,6 +35,10 @@ run: $(VENV)/.installed
 # Floor of the input pair, the detector resistance and Rf, recorded in runs/
 enc-floor: $(VENV)/.installed
 	$(PYTHON) tools/enc_floor.py --out runs/enc-floor.md
+
+# Block benches at the corner crossings, recorded in runs/
+crossings: $(VENV)/.installed
+	$(PYTHON) tools/crossings.py --out runs/crossings.md
 
 clean:
 	rm -rf build
