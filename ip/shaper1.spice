@@ -43,15 +43,21 @@ xtpzcp   pzc    rb    in     vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half,
 * The reference filter of the bias cell cannot carry the copy network current,
 * so the copy resistors hang on a local follower of ref. The copy capacitors
 * go to vss to keep the input common-mode step off the CSA reference.
+* The follower has two stages, because the copy network sinks up to 5 uA into
+* refb near 0.15 V, where a one-stage follower left 20 to 30 mV of offset.
 xmrt     rtail  pb    vdd    vdd  sg13_lv_pmos w=16u l=1u ng=4      $ four units, 20 uA
-xmr1     rd     ref   rtail  vdd  sg13_lv_pmos w=40u l=2u ng=8      $ weak inversion, large area for 1/f
-xmr2     rbo    refb  rtail  vdd  sg13_lv_pmos w=40u l=2u ng=8      $ matched to xmr1
+xmr1     rd     refb  rtail  vdd  sg13_lv_pmos w=40u l=2u ng=8      $ feedback side, weak inversion, large area for 1/f
+xmr2     rfo    ref   rtail  vdd  sg13_lv_pmos w=40u l=2u ng=8      $ matched to xmr1
 xmr3     rd     rd    sr3    vss  sg13_lv_nmos w=4u l=1u ng=1       $ mirror load
-xmr4     rbo    rd    sr4    vss  sg13_lv_nmos w=4u l=1u ng=1       $ matched to xmr3
+xmr4     rfo    rd    sr4    vss  sg13_lv_nmos w=4u l=1u ng=1       $ matched to xmr3
 xrr3     sr3    vss   vss         rppd w=1u l=38.82u b=0            $ degeneration, 10 kohm
 xrr4     sr4    vss   vss         rppd w=1u l=38.82u b=0            $ matched to xrr3
+xmro     rbo    rfo   sro    vss  sg13_lv_nmos w=8u l=1u ng=2       $ sink, gate near rd so the first stage stays balanced
+xrro     sro    vss   vss         rppd w=1u l=19.41u b=0            $ 5 kohm, half of xrr3 for twice the current
+xmrs     rbo    pb    vdd    vdd  sg13_lv_pmos w=8u l=1u ng=2       $ two units, 10 uA keep xmro on in range A
+xrzr     rfo    rzr   vss         rppd w=1u l=38.82u b=0            $ nulling resistor, 10 kohm
+xccr     rzr    rbo               cap_cmim w=44.7u l=44.7u          $ Miller capacitor, 3 pF
 xrsr     rbo    refb  vss         rppd w=2u l=2u b=0                $ loop injection point, as xrsa
-xcrb     refb   vss               cap_cmim w=18.3u l=18.3u          $ follower load, 0.5 pF
 xmpb     pb     nb    vss    vss  sg13_lv_nmos w=2u l=1u ng=1       $ half unit, 5 uA
 xmpbd    pb     pb    vdd    vdd  sg13_lv_pmos w=4u l=1u ng=1       $ PMOS bias diode
 xrpzc1   refb   sb    vss         rhigh w=0.5u l=231.5u b=0         $ copy of xrpz
@@ -190,5 +196,7 @@ Cw_d1b   d1b    vss               5f                                $ wire estim
 Cw_outp  outp   vss               10f                               $ wire estimate
 Cw_outn  outn   vss               10f                               $ wire estimate
 Cw_refb  refb   vss               5f                                $ wire estimate
+Cw_rfo   rfo    vss               5f                                $ wire estimate
+Cw_rbo   rbo    vss               5f                                $ wire estimate
 
 .ends shaper1

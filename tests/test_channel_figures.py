@@ -212,3 +212,73 @@ def test_raw_without_output_noise_fails(tmp_path):
     write_raw(tmp_path / "spec.raw", NAMES[:-1], [row[:-1] for row in noise_rows(3e-7, 1e-7, 2e-7)])
     with pytest.raises(enc.MeasureError):
         channel_figures.noise_shares(*channel_figures.read_ascii_raw(tmp_path / "spec.raw"))
+
+
+# ------------------------------------------------------------------------------
+# SAR window in every mode
+# ------------------------------------------------------------------------------
+def window_pulse(sign, amplitude=0.99, baseline=None):
+    time = np.arange(0, 3.2e-6, 0.5e-9)
+    rest = -0.504 * sign if baseline is None else baseline
+    return time, rest + sign * shaped(time, T0, amplitude, 160e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_margin_of_a_known_pulse(sign):
+    margin = channel_figures.window_margin(*window_pulse(sign), T0, sign)
+    assert margin == pytest.approx(0.6 - 0.504, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_margin_sees_the_far_edge(sign):
+    margin = channel_figures.window_margin(*window_pulse(sign, amplitude=1.2), T0, sign)
+    assert margin == pytest.approx(0.6 - (1.2 - 0.504), abs=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_pulse_of_wrong_sign_fails(sign):
+    time, value = window_pulse(sign)
+    with pytest.raises(enc.MeasureError):
+        channel_figures.window_margin(time, value, T0, -sign)
+
+
+def write_window(directory, margins):
+    for name, sign in channel_figures.COMBINATIONS.items():
+        baseline = -sign * (0.6 - margins.get(name, 0.096))
+        write(directory / f"window_{name}.txt", *window_pulse(sign, amplitude=0.5, baseline=baseline))
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+
+
+@pytest.mark.parametrize("order", [("a_pos", "b_neg"), ("b_neg", "a_pos")])
+def test_window_counts_and_picks_the_least(tmp_path, capsys, order):
+    write_window(tmp_path, {order[0]: 0.02, order[1]: -0.012})
+    assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["combinations_ok"]) == 3
+    assert float(printed["window_margin_mv"]) == pytest.approx(-12, abs=0.01)
+    assert float(printed[f"window_{order[0]}_margin_mv"]) == pytest.approx(20, abs=0.01)
+
+
+def test_window_all_inside(tmp_path, capsys):
+    write_window(tmp_path, {})
+    assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["combinations_ok"]) == 4
+    assert float(printed["window_margin_mv"]) == pytest.approx(96, abs=0.01)
+
+
+def test_window_missing_mode_fails(tmp_path, capsys):
+    write_window(tmp_path, {})
+    (tmp_path / "window_b_neg.txt").unlink()
+    assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_window_garbled_mode_fails(tmp_path, capsys):
+    write_window(tmp_path, {})
+    (tmp_path / "window_a_pos.txt").write_text("time value\n1e-9 oops\n")
+    assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 1
+    assert " = " not in capsys.readouterr().out

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# channel_figures.py -- linearity, function and pile-up figures
+# channel_figures.py -- linearity, function, window and pile-up figures
 # ==============================================================================
 """Figures of the channel testbenches that rest on several pulses.
 
@@ -96,6 +96,48 @@ def run_function(arguments):
             print(f"mode {name.upper()} fails: {', '.join(reasons)}", file=sys.stderr)
         good += not reasons
     print(f"modes_ok = {good}")
+
+
+# ------------------------------------------------------------------------------
+# SAR window in every mode
+# ------------------------------------------------------------------------------
+# Full-scale pulses of both ranges with either polarity, as window.sp names them
+COMBINATIONS = {
+    "a_neg": +1,
+    "a_pos": -1,
+    "b_pos": -1,
+    "b_neg": +1,
+}
+
+
+def window_margin(time, value, t0, sign):
+    """Least distance of the whole record to the window edge, in V, after
+    checking that the pulse goes the way its polarity sets."""
+    enc.measure_pulse(time, value, t0, sign)
+    return WINDOW_V - float(np.max(np.abs(value)))
+
+
+def run_window(arguments):
+    records = {name: enc.read_pulse(Path(arguments.dir) / f"window_{name}.txt") for name in COMBINATIONS}
+    good = 0
+    least = None
+    for name, sign in COMBINATIONS.items():
+        time, value = records[name]
+        try:
+            margin = window_margin(time, value, arguments.t0, sign)
+        except enc.MeasureError as error:
+            print(f"mode {name} fails: {error}", file=sys.stderr)
+            margin = None
+        if margin is not None:
+            print(f"window_{name}_margin_mv = {margin * 1e3:.6g}")
+            least = margin if least is None else min(least, margin)
+            if margin > 0:
+                good += 1
+            else:
+                print(f"mode {name} leaves the window by {-margin * 1e3:.1f} mV", file=sys.stderr)
+    if least is not None:
+        print(f"window_margin_mv = {least * 1e3:.6g}")
+    print(f"combinations_ok = {good}")
 
 
 # ------------------------------------------------------------------------------
@@ -202,6 +244,11 @@ def main(argv=None):
     command.add_argument("--dir", required=True)
     command.add_argument("--t0", type=float, required=True)
     command.set_defaults(run=run_function)
+
+    command = commands.add_parser("window", help="combinations_ok from the four window_*.txt")
+    command.add_argument("--dir", required=True)
+    command.add_argument("--t0", type=float, required=True)
+    command.set_defaults(run=run_window)
 
     command = commands.add_parser("pileup", help="second-peak error of two hits")
     command.add_argument("--pulse", required=True)
