@@ -10,22 +10,22 @@
 xbias      ib       ib       vss      vss  sg13_lv_nmos  w=4u     l=2u    ng=1   $ unit diode, 10 uA
 xbias_r    ib       nbias    vss      rppd      w=1u     l=193u  b=0              $ 50 kOhm, bias noise filter
 xbias_c    nbias    vss      cap_cmim           w=36.5u  l=36.5u                  $ 2 pF, pole near 1.6 MHz
-xtail      tail     nbias    vss      vss  sg13_lv_nmos  w=112u   l=2u    ng=28  $ 28 units, 280 uA, slews the Miller caps
-xcm_tail_a ctail_a  nbias    vss      vss  sg13_lv_nmos  w=16u    l=2u    ng=4   $ 4 units, 40 uA
-xcm_tail_b ctail_b  nbias    vss      vss  sg13_lv_nmos  w=16u    l=2u    ng=4   $ 4 units, 40 uA
+xtail      tail     nbias    vss      vss  sg13_lv_nmos  w=80u    l=2u    ng=20  $ 20 units, 200 uA, slews the Miller caps
+xcm_tail_a ctail_a  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
+xcm_tail_b ctail_b  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* The pair runs at twice the current that its gm needs, so that a full-scale
+* The pair runs at more current than its gm needs, so that a full-scale
 * pulse at slow_cold does not steer it off while it charges the Miller
 * capacitors. The source resistors bring gm back to that of 70 uA a side.
 xpair_p    d1n      sump     srcp     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ weak inversion, low 1/f
 xpair_n    d1p      sumn     srcn     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ matched to xpair_p
-xdegen_p   srcp     tail     vss      rppd      w=4u     l=3.4u  b=0              $ 0.23 kOhm, halves gm
-xdegen_n   srcn     tail     vss      rppd      w=4u     l=3.4u  b=0              $ matched to xdegen_p
-xload_p    d1p      cmctl    vdd      vdd  sg13_lv_pmos  w=112u   l=3u    ng=14  $ 3.5 CMFB diodes, 140 uA, low gm
-xload_n    d1n      cmctl    vdd      vdd  sg13_lv_pmos  w=112u   l=3u    ng=14  $ matched to xload_p
+xdegen_p   srcp     tail     vss      rppd      w=4u     l=1.77u b=0              $ 0.12 kOhm, gm of 70 uA a side
+xdegen_n   srcn     tail     vss      rppd      w=4u     l=1.77u b=0              $ matched to xdegen_p
+xload_p    d1p      cmctl    vdd      vdd  sg13_lv_pmos  w=80u    l=3u    ng=10  $ 5 CMFB diodes, 100 uA, low gm
+xload_n    d1n      cmctl    vdd      vdd  sg13_lv_pmos  w=80u    l=3u    ng=10  $ matched to xload_p
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
@@ -61,11 +61,11 @@ xsense_p   senp     cmsense  vss      rppd      w=1u     l=385u  b=0            
 xsense_n   senn     cmsense  vss      rppd      w=1u     l=385u  b=0              $ matched to xsense_p
 xsense_cp  senp     cmsense  cap_cmim           w=25.8u  l=25.8u                  $ 1 pF, cancels the gate pole
 xsense_cn  senn     cmsense  cap_cmim           w=25.8u  l=25.8u                  $ matched to xsense_cp
-xcm_a      cmctl    cmsense  ctail_a  vss  sg13_lv_nmos  w=112u   l=2u    ng=16  $ current density of the pair
-xcm_b      cmref    vcm      ctail_b  vss  sg13_lv_nmos  w=112u   l=2u    ng=16  $ matched to xcm_a
-xcm_degen  ctail_a  ctail_b  vss      rppd      w=1u     l=115u  b=0              $ 30 kOhm, common-mode loop gain
-xcm_diode  cmctl    cmctl    vdd      vdd  sg13_lv_pmos  w=32u    l=3u    ng=4   $ 40 uA, four load fingers
-xcm_dummy  cmref    cmref    vdd      vdd  sg13_lv_pmos  w=32u    l=3u    ng=4   $ matches xcm_diode
+xcm_a      cmctl    cmsense  ctail_a  vss  sg13_lv_nmos  w=56u    l=2u    ng=8   $ current density near the pair's
+xcm_b      cmref    vcm      ctail_b  vss  sg13_lv_nmos  w=56u    l=2u    ng=8   $ matched to xcm_a
+xcm_degen  ctail_a  ctail_b  vss      rppd      w=1u     l=164.8u b=0             $ 43 kOhm, common-mode loop gain
+xcm_diode  cmctl    cmctl    vdd      vdd  sg13_lv_pmos  w=16u    l=3u    ng=2   $ 20 uA, two load fingers
+xcm_dummy  cmref    cmref    vdd      vdd  sg13_lv_pmos  w=16u    l=3u    ng=2   $ matches xcm_diode
 
 * ------------------------------------------------------------------------------
 * Gain network
