@@ -16,8 +16,8 @@ xrba     xa     ga    vss         rppd w=2u l=9.26u b=0             $ 1.2 kohm
 xrca     outn   xa    vss         rppd w=2u l=38.19u b=0            $ feedback, 4.9 kohm
 xcfa     outn   ga                cap_cmim w=52.8u l=52.8u          $ bridge, 4.18 pF, range A
 xcfxa    outn   cfxa              cap_cmim w=48.61u l=48.61u        $ added in range B
-xscfan   cfxa   rb    ga     vss  sg13_lv_nmos w=4u l=0.13u ng=2    $ range B switch
-xscfap   cfxa   ra    ga     vdd  sg13_lv_pmos w=8u l=0.13u ng=4    $ PMOS half, twice the NMOS
+xscfan   cfxa   rb    ga     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ range B switch near vcm, Ron C under 1 ns at slow_cold
+xscfap   cfxa   ra    ga     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcfan   cfxa   ra    outn   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle capacitor
 xtcfap   cfxa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
 xraxa    inp    raxa  vss         rppd w=2u l=54.9u b=0             $ added in range A, 7.1 kohm
@@ -28,8 +28,8 @@ xrbb     xb     gb    vss         rppd w=2u l=9.26u b=0             $ matched to
 xrcb     outp   xb    vss         rppd w=2u l=38.19u b=0            $ matched to xrca
 xcfb     outp   gb                cap_cmim w=52.8u l=52.8u          $ matched to xcfa
 xcfxb    outp   cfxb              cap_cmim w=48.61u l=48.61u        $ matched to xcfxa
-xscfbn   cfxb   rb    gb     vss  sg13_lv_nmos w=4u l=0.13u ng=2    $ matched switch
-xscfbp   cfxb   ra    gb     vdd  sg13_lv_pmos w=8u l=0.13u ng=4    $ PMOS half, twice the NMOS
+xscfbn   cfxb   rb    gb     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ matched switch
+xscfbp   cfxb   ra    gb     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcfbn   cfxb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ matched switch
 xtcfbp   cfxb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
 xraxb    inn    raxb  vss         rppd w=2u l=54.9u b=0             $ matched to xraxa
@@ -37,8 +37,8 @@ xsraxbn  raxb   ra    xb     vss  sg13_lv_nmos w=40u l=0.13u ng=20  $ matched sw
 xsraxbp  raxb   rb    xb     vdd  sg13_lv_pmos w=80u l=0.13u ng=40  $ PMOS half, twice the NMOS
 xcx      xa     xb                cap_cmim w=67.8u l=67.8u          $ shunt, 6.89 pF differential, range A
 xcxx     xa     cxx               cap_cmim w=50.7u l=50.7u          $ added in range B
-xscxn    cxx    rb    xb     vss  sg13_lv_nmos w=4u l=0.13u ng=2    $ range B switch
-xscxp    cxx    ra    xb     vdd  sg13_lv_pmos w=8u l=0.13u ng=4    $ PMOS half, twice the NMOS
+xscxn    cxx    rb    xb     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ range B switch, as xscfan
+xscxp    cxx    ra    xb     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcxn    cxx    ra    xa     vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle capacitor
 xtcxp    cxx    rb    xa     vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
 
@@ -48,16 +48,16 @@ xtcxp    cxx    rb    xa     vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half,
 xm1a     d1a    ga    tail   vss  sg13_lv_nmos w=48u l=1.4u ng=8    $ weak inversion, large area for 1/f
 xm1b     d1b    gb    tail   vss  sg13_lv_nmos w=48u l=1.4u ng=8    $ matched to xm1a
 xmtail   tail   nb    vss    vss  sg13_lv_nmos w=24u l=1u ng=6      $ 6 units, 60 uA
-xm3a     d1a    cm1   vdd    vdd  sg13_lv_pmos w=36u l=1u ng=6      $ long load, 30 uA
-xm3b     d1b    cm1   vdd    vdd  sg13_lv_pmos w=36u l=1u ng=6      $ matched to xm3a
+xm3a     d1a    cm1   vdd    vdd  sg13_lv_pmos w=36u l=2u ng=6      $ long load, 30 uA
+xm3b     d1b    cm1   vdd    vdd  sg13_lv_pmos w=36u l=2u ng=6      $ matched to xm3a
 xrcm1a   d1a    cm1   vss         rppd w=0.5u l=192u b=0            $ sets the stage-one common mode, 100 kohm
 xrcm1b   d1b    cm1   vss         rppd w=0.5u l=192u b=0            $ matched to xrcm1a
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xm4a     da     d1a   vdd    vdd  sg13_lv_pmos w=72u l=1u ng=12     $ scaled copy of xm3a, 60 uA
-xm4b     db     d1b   vdd    vdd  sg13_lv_pmos w=72u l=1u ng=12     $ matched to xm4a
+xm4a     da     d1a   vdd    vdd  sg13_lv_pmos w=54u l=2u ng=9      $ scaled copy of xm3a, 45 uA
+xm4b     db     d1b   vdd    vdd  sg13_lv_pmos w=54u l=2u ng=9      $ matched to xm4a
 * The inputs take their common mode from the outputs, so with the outputs
 * low the pair and the sources stay off. xmsua and xmsub lift the outputs
 * out of that state.

@@ -95,28 +95,28 @@ xtpzcc   pzcc   ra    vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the
 * the driver into compression at slow_cold.
 xr1a     outn   sa    vss         rppd w=1u l=168.2u b=0            $ both ranges, 43.3 kohm
 xr1xa    outn   r1xa  vss         rppd w=1u l=278u b=0              $ added in range A, 72 kohm
-xsr1an   r1xa   ra    sa     vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ small against 72 kohm
-xsr1ap   r1xa   rb    sa     vdd  sg13_lv_pmos w=4u l=0.13u ng=2    $ PMOS half, twice the NMOS
+xsr1an   r1xa   ra    sa     vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ near vcm, wide so Ron stays under 1 % of 72 kohm at slow_cold
+xsr1ap   r1xa   rb    sa     vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ PMOS half, twice the NMOS
 xc1a     outn   sa                cap_cmim w=39.13u l=39.13u        $ range A, 2.3 pF
 xc1xa1   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ four more units, range B
 xc1xa2   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
 xc1xa3   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
 xc1xa4   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
-xsc1an   c1xa   rb    sa     vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ range B switch
-xsc1ap   c1xa   ra    sa     vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ PMOS half, twice the NMOS
+xsc1an   c1xa   rb    sa     vss  sg13_lv_nmos w=32u l=0.13u ng=16  $ range B switch near vcm, Ron C under 1 ns at slow_cold
+xsc1ap   c1xa   ra    sa     vdd  sg13_lv_pmos w=64u l=0.13u ng=32  $ PMOS half, twice the NMOS
 xtc1an   c1xa   ra    outn   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle units
 xtc1ap   c1xa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
 xr1b     outp   sb    vss         rppd w=1u l=168.2u b=0            $ matched to xr1a
 xr1xb    outp   r1xb  vss         rppd w=1u l=278u b=0              $ matched to xr1xa
-xsr1bn   r1xb   ra    sb     vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ matched switch
-xsr1bp   r1xb   rb    sb     vdd  sg13_lv_pmos w=4u l=0.13u ng=2    $ PMOS half, twice the NMOS
+xsr1bn   r1xb   ra    sb     vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ matched switch
+xsr1bp   r1xb   rb    sb     vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ PMOS half, twice the NMOS
 xc1b     outp   sb                cap_cmim w=39.13u l=39.13u        $ matched to xc1a
 xc1xb1   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
 xc1xb2   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
 xc1xb3   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
 xc1xb4   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
-xsc1bn   c1xb   rb    sb     vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ matched switch
-xsc1bp   c1xb   ra    sb     vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ PMOS half, twice the NMOS
+xsc1bn   c1xb   rb    sb     vss  sg13_lv_nmos w=32u l=0.13u ng=16  $ matched switch
+xsc1bp   c1xb   ra    sb     vdd  sg13_lv_pmos w=64u l=0.13u ng=32  $ PMOS half, twice the NMOS
 xtc1bn   c1xb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ matched switch
 xtc1bp   c1xb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
 
@@ -126,16 +126,16 @@ xtc1bp   c1xb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half,
 xm1a     d1a    sa    tail   vss  sg13_lv_nmos w=96u l=1.4u ng=16   $ weak inversion, large area for 1/f
 xm1b     d1b    sb    tail   vss  sg13_lv_nmos w=96u l=1.4u ng=16   $ matched to xm1a
 xmtail   tail   nb    vss    vss  sg13_lv_nmos w=40u l=1u ng=10     $ 10 units, 100 uA
-xm3a     d1a    cm1   vdd    vdd  sg13_lv_pmos w=48u l=1u ng=8      $ long load, 50 uA
-xm3b     d1b    cm1   vdd    vdd  sg13_lv_pmos w=48u l=1u ng=8      $ matched to xm3a
+xm3a     d1a    cm1   vdd    vdd  sg13_lv_pmos w=48u l=2u ng=8      $ long load, 50 uA
+xm3b     d1b    cm1   vdd    vdd  sg13_lv_pmos w=48u l=2u ng=8      $ matched to xm3a
 xrcm1a   d1a    cm1   vss         rppd w=0.5u l=192u b=0            $ sets the stage-one common mode, 100 kohm
 xrcm1b   d1b    cm1   vss         rppd w=0.5u l=192u b=0            $ matched to xrcm1a
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xm4a     da     d1a   vdd    vdd  sg13_lv_pmos w=48u l=1u ng=8      $ scaled copy of xm3a, 50 uA
-xm4b     db     d1b   vdd    vdd  sg13_lv_pmos w=48u l=1u ng=8      $ matched to xm4a
+xm4a     da     d1a   vdd    vdd  sg13_lv_pmos w=48u l=2u ng=8      $ scaled copy of xm3a, 50 uA
+xm4b     db     d1b   vdd    vdd  sg13_lv_pmos w=48u l=2u ng=8      $ matched to xm4a
 * The inputs take their common mode from the outputs, so with the outputs
 * low the pair and the sources stay off. xmsua and xmsub lift the outputs
 * out of that state.
