@@ -282,3 +282,61 @@ def test_window_garbled_mode_fails(tmp_path, capsys):
     (tmp_path / "window_a_pos.txt").write_text("time value\n1e-9 oops\n")
     assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Delay of each block
+# ------------------------------------------------------------------------------
+def test_mean_time_of_an_exponential():
+    time = np.arange(0, 5e-6, 0.25e-9)
+    value = 0.3 + np.where(time >= T0, np.exp(-(time - T0) / 100e-9), 0)
+    assert channel_figures.mean_time(time, value, T0) == pytest.approx(100e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mean_time_of_a_shaped_pulse_either_sign(sign):
+    time = np.arange(0, 5e-6, 0.25e-9)
+    # x^3 e^-x with x = 3 (t - t0)/peaking has its mean at 4 peaking/3
+    value = -0.5 + sign * shaped(time, T0 + 40e-9, 1.0, 150e-9)
+    assert channel_figures.mean_time(time, value, T0) == pytest.approx(40e-9 + 200e-9, rel=0.01)
+
+
+def test_mean_time_of_a_pulse_cut_short_fails():
+    time = np.arange(0, 0.6e-6, 0.25e-9)
+    value = shaped(time, T0, 1.0, 300e-9)
+    with pytest.raises(enc.MeasureError):
+        channel_figures.mean_time(time, value, T0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rise_time_of_a_known_step(sign):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    value = 0.4 + sign * 0.2 * np.clip((time - T0) / 50e-9, 0, 1)
+    assert channel_figures.rise_time(time, value, T0) == pytest.approx(40e-9, rel=0.01)
+
+
+def write_delay(directory, means):
+    time = np.arange(0, 5e-6, 0.25e-9)
+    write(directory / "delay_b_csa.txt", time, 0.4 + 0.2 * np.clip((time - T0) / 20e-9, 0, 1))
+    for stage, mean in zip(channel_figures.STAGES, means):
+        write(directory / f"delay_b_{stage}.txt", time, np.where(time >= T0 + mean - 100e-9,
+                                                                np.exp(-(time - T0 - mean + 100e-9) / 100e-9), 0))
+
+
+@pytest.mark.parametrize("means", [(100e-9, 180e-9, 230e-9), (100e-9, 150e-9, 230e-9)])
+def test_delay_of_each_block(tmp_path, capsys, means):
+    write_delay(tmp_path, means)
+    assert channel_figures.main(["delay", "--dir", str(tmp_path), "--mode", "b", "--t0", str(T0)]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["b_csa_rise_ns"]) == pytest.approx(16, rel=0.02)
+    assert float(printed["b_shaper1_mean_ns"]) == pytest.approx(means[0] * 1e9, rel=0.01)
+    assert float(printed["b_biquad_delay_ns"]) == pytest.approx((means[1] - means[0]) * 1e9, abs=1)
+    assert float(printed["b_driver_delay_ns"]) == pytest.approx((means[2] - means[1]) * 1e9, abs=1)
+    assert float(printed["b_chain_mean_ns"]) == pytest.approx(means[2] * 1e9, rel=0.01)
+
+
+def test_delay_with_a_missing_node_fails(tmp_path, capsys):
+    write_delay(tmp_path, (100e-9, 180e-9, 230e-9))
+    (tmp_path / "delay_b_biquad.txt").unlink()
+    assert channel_figures.main(["delay", "--dir", str(tmp_path), "--mode", "b", "--t0", str(T0)]) == 1
+    assert " = " not in capsys.readouterr().out
