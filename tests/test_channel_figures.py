@@ -319,8 +319,8 @@ def write_delay(directory, means):
     time = np.arange(0, 5e-6, 0.25e-9)
     write(directory / "delay_b_csa.txt", time, 0.4 + 0.2 * np.clip((time - T0) / 20e-9, 0, 1))
     for stage, mean in zip(channel_figures.STAGES, means):
-        write(directory / f"delay_b_{stage}.txt", time, np.where(time >= T0 + mean - 100e-9,
-                                                                np.exp(-(time - T0 - mean + 100e-9) / 100e-9), 0))
+        write(directory / f"delay_b_{stage}.txt", time, -np.where(time >= T0 + mean - 100e-9,
+                                                                 np.exp(-(time - T0 - mean + 100e-9) / 100e-9), 0))
 
 
 @pytest.mark.parametrize("means", [(100e-9, 180e-9, 230e-9), (100e-9, 150e-9, 230e-9)])
@@ -333,6 +333,7 @@ def test_delay_of_each_block(tmp_path, capsys, means):
     assert float(printed["b_biquad_delay_ns"]) == pytest.approx((means[1] - means[0]) * 1e9, abs=1)
     assert float(printed["b_driver_delay_ns"]) == pytest.approx((means[2] - means[1]) * 1e9, abs=1)
     assert float(printed["b_chain_mean_ns"]) == pytest.approx(means[2] * 1e9, rel=0.01)
+    assert float(printed["b_peaking_ns"]) == pytest.approx((means[2] - 100e-9) * 1e9, abs=0.5)
 
 
 def test_delay_with_a_missing_node_fails(tmp_path, capsys):

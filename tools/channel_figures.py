@@ -188,6 +188,8 @@ def run_delay(arguments):
     csa = enc.read_pulse(directory / f"delay_{mode}_csa.txt")
     means = [mean_time(*enc.read_pulse(directory / f"delay_{mode}_{stage}.txt"), arguments.t0) for stage in STAGES]
     rise = rise_time(*csa, arguments.t0)
+    output = enc.measure_pulse(*enc.read_pulse(directory / f"delay_{mode}_driver.txt"), arguments.t0, MODES[mode]["sign"])
+    print(f"{mode}_peaking_ns = {output['peaking'] * 1e9:.6g}")
     print(f"{mode}_csa_rise_ns = {rise * 1e9:.6g}")
     print(f"{mode}_shaper1_mean_ns = {means[0] * 1e9:.6g}")
     for stage, earlier, later in zip(STAGES[1:], means, means[1:]):
