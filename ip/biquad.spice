@@ -50,14 +50,14 @@ xm1b     d1b    gb    tail   vss  sg13_lv_nmos w=48u l=1.4u ng=8    $ matched to
 xmtail   tail   nb    vss    vss  sg13_lv_nmos w=24u l=1u ng=6      $ 6 units, 60 uA
 xm3a     d1a    cm1   vdd    vdd  sg13_lv_pmos w=36u l=2u ng=6      $ long load, 30 uA
 xm3b     d1b    cm1   vdd    vdd  sg13_lv_pmos w=36u l=2u ng=6      $ matched to xm3a
-xrcm1a   d1a    cm1   vss         rppd w=0.5u l=192u b=0            $ sets the stage-one common mode, 100 kohm
-xrcm1b   d1b    cm1   vss         rppd w=0.5u l=192u b=0            $ matched to xrcm1a
+xrcm1a   d1a    cm1   vss         rppd w=0.5u l=768u b=0            $ stage-one common mode, 400 kohm for gain
+xrcm1b   d1b    cm1   vss         rppd w=0.5u l=768u b=0            $ matched to xrcm1a
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xm4a     da     d1a   vdd    vdd  sg13_lv_pmos w=54u l=2u ng=9      $ scaled copy of xm3a, 45 uA
-xm4b     db     d1b   vdd    vdd  sg13_lv_pmos w=54u l=2u ng=9      $ matched to xm4a
+xm4a     da     d1a   vdd    vdd  sg13_lv_pmos w=36u l=1u ng=12     $ copy of xm3a at L = 1 um for gm, about 60 uA
+xm4b     db     d1b   vdd    vdd  sg13_lv_pmos w=36u l=1u ng=12     $ matched to xm4a
 * The inputs take their common mode from the outputs, so with the outputs
 * low the pair and the sources stay off. xmsua and xmsub lift the outputs
 * out of that state.

@@ -10,7 +10,7 @@
 xbias      ib       ib       vss      vss  sg13_lv_nmos  w=4u     l=2u    ng=1   $ unit diode, 10 uA
 xbias_r    ib       nbias    vss      rppd      w=1u     l=193u  b=0              $ 50 kOhm, bias noise filter
 xbias_c    nbias    vss      cap_cmim           w=36.5u  l=36.5u                  $ 2 pF, pole near 1.6 MHz
-xtail      tail     nbias    vss      vss  sg13_lv_nmos  w=80u    l=2u    ng=20  $ 20 units, 200 uA, slews the Miller caps
+xtail      tail     nbias    vss      vss  sg13_lv_nmos  w=72u    l=2u    ng=18  $ 18 units, 180 uA, slews the Miller caps
 xcm_tail_a ctail_a  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
 xcm_tail_b ctail_b  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2   $ 2 units, 20 uA
 
@@ -22,10 +22,10 @@ xcm_tail_b ctail_b  nbias    vss      vss  sg13_lv_nmos  w=8u     l=2u    ng=2  
 * capacitors. The source resistors bring gm back to that of 70 uA a side.
 xpair_p    d1n      sump     srcp     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ weak inversion, low 1/f
 xpair_n    d1p      sumn     srcn     vss  sg13_lv_nmos  w=200u   l=2u    ng=20  $ matched to xpair_p
-xdegen_p   srcp     tail     vss      rppd      w=4u     l=1.77u b=0              $ 0.12 kOhm, gm of 70 uA a side
-xdegen_n   srcn     tail     vss      rppd      w=4u     l=1.77u b=0              $ matched to xdegen_p
-xload_p    d1p      cmctl    vdd      vdd  sg13_lv_pmos  w=80u    l=3u    ng=10  $ 5 CMFB diodes, 100 uA, low gm
-xload_n    d1n      cmctl    vdd      vdd  sg13_lv_pmos  w=80u    l=3u    ng=10  $ matched to xload_p
+xdegen_p   srcp     tail     vss      rppd      w=4u     l=1.27u b=0              $ 86 Ohm, gm of 70 uA a side
+xdegen_n   srcn     tail     vss      rppd      w=4u     l=1.27u b=0              $ matched to xdegen_p
+xload_p    d1p      cmctl    vdd      vdd  sg13_lv_pmos  w=72u    l=3u    ng=9   $ 4.5 CMFB diodes, 90 uA, low gm
+xload_n    d1n      cmctl    vdd      vdd  sg13_lv_pmos  w=72u    l=3u    ng=9   $ matched to xload_p
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation

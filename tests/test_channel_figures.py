@@ -287,57 +287,54 @@ def test_window_garbled_mode_fails(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 # Delay of each block
 # ------------------------------------------------------------------------------
-def test_mean_time_of_an_exponential():
-    time = np.arange(0, 5e-6, 0.25e-9)
-    value = 0.3 + np.where(time >= T0, np.exp(-(time - T0) / 100e-9), 0)
-    assert channel_figures.mean_time(time, value, T0) == pytest.approx(100e-9, rel=0.01)
-
-
 @pytest.mark.parametrize("sign", [1, -1])
-def test_mean_time_of_a_shaped_pulse_either_sign(sign):
-    time = np.arange(0, 5e-6, 0.25e-9)
-    # x^3 e^-x with x = 3 (t - t0)/peaking has its mean at 4 peaking/3
-    value = -0.5 + sign * shaped(time, T0 + 40e-9, 1.0, 150e-9)
-    assert channel_figures.mean_time(time, value, T0) == pytest.approx(40e-9 + 200e-9, rel=0.01)
-
-
-def test_mean_time_of_a_pulse_cut_short_fails():
-    time = np.arange(0, 0.6e-6, 0.25e-9)
-    value = shaped(time, T0, 1.0, 300e-9)
-    with pytest.raises(enc.MeasureError):
-        channel_figures.mean_time(time, value, T0)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_rise_time_of_a_known_step(sign):
+def test_edge_time_of_a_ramp(sign):
     time = np.arange(0, 2e-6, 0.1e-9)
-    value = 0.4 + sign * 0.2 * np.clip((time - T0) / 50e-9, 0, 1)
+    value = 0.4 + sign * 0.2 * np.clip((time - T0 - 10e-9) / 50e-9, 0, 1)
+    assert channel_figures.edge_time(time, value, T0) == pytest.approx(35e-9, rel=0.01)
     assert channel_figures.rise_time(time, value, T0) == pytest.approx(40e-9, rel=0.01)
 
 
-def write_delay(directory, means):
+def test_edge_time_ignores_a_slow_tail():
     time = np.arange(0, 5e-6, 0.25e-9)
-    write(directory / "delay_b_csa.txt", time, 0.4 + 0.2 * np.clip((time - T0) / 20e-9, 0, 1))
-    for stage, mean in zip(channel_figures.STAGES, means):
-        write(directory / f"delay_b_{stage}.txt", time, -np.where(time >= T0 + mean - 100e-9,
-                                                                 np.exp(-(time - T0 - mean + 100e-9) / 100e-9), 0))
+    value = shaped(time, T0, 1.0, 150e-9) + 0.01 * (time > T0 + 1e-6)
+    assert channel_figures.edge_time(time, value, T0) == pytest.approx(
+        channel_figures.edge_time(time, shaped(time, T0, 1.0, 150e-9), T0), rel=1e-6)
 
 
-@pytest.mark.parametrize("means", [(100e-9, 180e-9, 230e-9), (100e-9, 150e-9, 230e-9)])
-def test_delay_of_each_block(tmp_path, capsys, means):
-    write_delay(tmp_path, means)
+def test_edge_of_a_pulse_before_t0_fails():
+    time = np.arange(0, 2e-6, 0.25e-9)
+    value = shaped(time, T0 - 100e-9, 1.0, 150e-9)
+    with pytest.raises(enc.MeasureError):
+        channel_figures.edge_time(time, value, T0)
+
+
+# x^3 e^-x reaches half its peak (x = 3) at x = 1.3941
+HALF_HEIGHT_X = 1.39414
+
+
+def write_delay(directory, edges):
+    time = np.arange(0, 5e-6, 0.25e-9)
+    write(directory / "delay_b_csa.txt", time, 0.4 + 0.2 * np.clip((time - T0) / (2 * edges[0]), 0, 1))
+    for stage, edge in zip(channel_figures.STAGES[1:], edges[1:]):
+        peaking = 3 * edge / HALF_HEIGHT_X
+        write(directory / f"delay_b_{stage}.txt", time, -0.5 - shaped(time, T0, 1.0, peaking))
+
+
+@pytest.mark.parametrize("edges", [(10e-9, 60e-9, 150e-9, 190e-9), (10e-9, 110e-9, 150e-9, 170e-9)])
+def test_delay_of_each_block(tmp_path, capsys, edges):
+    write_delay(tmp_path, edges)
     assert channel_figures.main(["delay", "--dir", str(tmp_path), "--mode", "b", "--t0", str(T0)]) == 0
     printed = printed_figures(capsys)
-    assert float(printed["b_csa_rise_ns"]) == pytest.approx(16, rel=0.02)
-    assert float(printed["b_shaper1_mean_ns"]) == pytest.approx(means[0] * 1e9, rel=0.01)
-    assert float(printed["b_biquad_delay_ns"]) == pytest.approx((means[1] - means[0]) * 1e9, abs=1)
-    assert float(printed["b_driver_delay_ns"]) == pytest.approx((means[2] - means[1]) * 1e9, abs=1)
-    assert float(printed["b_chain_mean_ns"]) == pytest.approx(means[2] * 1e9, rel=0.01)
-    assert float(printed["b_peaking_ns"]) == pytest.approx((means[2] - 100e-9) * 1e9, abs=0.5)
+    assert float(printed["b_csa_delay_ns"]) == pytest.approx(edges[0] * 1e9, rel=0.02)
+    assert float(printed["b_csa_rise_ns"]) == pytest.approx(edges[0] * 1.6e9, rel=0.02)
+    for stage, earlier, later in zip(channel_figures.STAGES[1:], edges, edges[1:]):
+        assert float(printed[f"b_{stage}_delay_ns"]) == pytest.approx((later - earlier) * 1e9, abs=0.3)
+    assert float(printed["b_peaking_ns"]) == pytest.approx(3 * edges[3] / HALF_HEIGHT_X * 1e9, rel=0.005)
 
 
 def test_delay_with_a_missing_node_fails(tmp_path, capsys):
-    write_delay(tmp_path, (100e-9, 180e-9, 230e-9))
+    write_delay(tmp_path, (10e-9, 60e-9, 150e-9, 190e-9))
     (tmp_path / "delay_b_biquad.txt").unlink()
     assert channel_figures.main(["delay", "--dir", str(tmp_path), "--mode", "b", "--t0", str(T0)]) == 1
     assert " = " not in capsys.readouterr().out

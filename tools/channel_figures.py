@@ -143,58 +143,43 @@ def run_window(arguments):
 # ------------------------------------------------------------------------------
 # Delay of each block
 # ------------------------------------------------------------------------------
-# The mean time of a charge response adds up along a chain of linear blocks,
-# so the difference between two nodes is the delay of the blocks between them.
-STAGES = ("shaper1", "biquad", "driver")
-RETURN_LEFT = 0.05
+# The delay of a block is the shift of the leading edge at half height from
+# its input to its output. Unlike a mean time it ignores the slow pole-zero
+# tails, which would dominate a first moment.
+STAGES = ("csa", "shaper1", "biquad", "driver")
 
 
-def mean_time(time, value, t0):
-    """First moment of a pulse about t0, in s, with the baseline taken before
-    t0. The pulse must be back within 5 % of its peak by the end of the run."""
+def edge_time(time, value, t0, fraction=0.5):
+    """Time after t0 at which a pulse or step first reaches the given share of
+    its largest excursion, either direction, in s."""
     signal = value - enc.baseline_before(time, value, t0)
-    after = time >= t0
-    time, signal = time[after], signal[after]
-    area = float(np.trapezoid(signal, time))
-    peak = float(np.max(np.abs(signal)))
-    if area == 0.0 or peak == 0.0:
+    after = np.nonzero(time >= t0)[0]
+    top = after[np.argmax(np.abs(signal[after]))]
+    if signal[top] == 0.0:
         raise enc.MeasureError("no pulse after t0")
-    if abs(signal[-1]) > RETURN_LEFT * peak:
-        raise enc.MeasureError(f"the pulse is still at {abs(signal[-1]) / peak:.1%} of its peak at the end of the run")
-    return float(np.trapezoid((time - t0) * signal, time)) / area
+    share = signal[after[0]:top + 1] / signal[top]
+    times = time[after[0]:top + 1]
+    index = int(np.argmax(share >= fraction))
+    if index == 0:
+        raise enc.MeasureError(f"the pulse is already past {fraction:.0%} at t0")
+    return float(np.interp(fraction, share[index - 1:index + 1], times[index - 1:index + 1])) - t0
 
 
 def rise_time(time, value, t0):
     """10 to 90 % rise time of a step after t0, in s, either direction."""
-    signal = value - enc.baseline_before(time, value, t0)
-    after = np.nonzero(time >= t0)[0]
-    top = after[np.argmax(np.abs(signal[after]))]
-    level = signal[top]
-    if level == 0.0:
-        raise enc.MeasureError("no step after t0")
-    share = signal[after[0]:top + 1] / level
-    times = time[after[0]:top + 1]
-    crossings = []
-    for fraction in (0.1, 0.9):
-        index = int(np.argmax(share >= fraction))
-        if index == 0:
-            raise enc.MeasureError(f"the step is already past {fraction:.0%} at t0")
-        crossings.append(np.interp(fraction, share[index - 1:index + 1], times[index - 1:index + 1]))
-    return crossings[1] - crossings[0]
+    return edge_time(time, value, t0, 0.9) - edge_time(time, value, t0, 0.1)
 
 
 def run_delay(arguments):
     directory, mode = Path(arguments.dir), arguments.mode
-    csa = enc.read_pulse(directory / f"delay_{mode}_csa.txt")
-    means = [mean_time(*enc.read_pulse(directory / f"delay_{mode}_{stage}.txt"), arguments.t0) for stage in STAGES]
-    rise = rise_time(*csa, arguments.t0)
-    output = enc.measure_pulse(*enc.read_pulse(directory / f"delay_{mode}_driver.txt"), arguments.t0, MODES[mode]["sign"])
+    records = {stage: enc.read_pulse(directory / f"delay_{mode}_{stage}.txt") for stage in STAGES}
+    edges = [edge_time(*records[stage], arguments.t0) for stage in STAGES]
+    output = enc.measure_pulse(*records["driver"], arguments.t0, MODES[mode]["sign"])
     print(f"{mode}_peaking_ns = {output['peaking'] * 1e9:.6g}")
-    print(f"{mode}_csa_rise_ns = {rise * 1e9:.6g}")
-    print(f"{mode}_shaper1_mean_ns = {means[0] * 1e9:.6g}")
-    for stage, earlier, later in zip(STAGES[1:], means, means[1:]):
+    print(f"{mode}_csa_rise_ns = {rise_time(*records['csa'], arguments.t0) * 1e9:.6g}")
+    print(f"{mode}_csa_delay_ns = {edges[0] * 1e9:.6g}")
+    for stage, earlier, later in zip(STAGES[1:], edges, edges[1:]):
         print(f"{mode}_{stage}_delay_ns = {(later - earlier) * 1e9:.6g}")
-    print(f"{mode}_chain_mean_ns = {means[-1] * 1e9:.6g}")
 
 
 # ------------------------------------------------------------------------------
