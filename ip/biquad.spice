@@ -11,7 +11,7 @@
 * capacitor Cf and the shunt Cx (differential, so it counts twice) set two
 * nearly equal real poles. Rb is kept small, because its noise reaches the
 * input multiplied by 1 + Ra/Rc.
-xraa     inp    xa    vss         rppd w=2u l=23.15u b=0            $ input, 3.0 kohm
+xraa     inp    xa    vss         rppd w=2u l=22.8u b=0             $ input, 2.96 kohm, 1.5 % low for the loop gain
 xrba     xa     ga    vss         rppd w=2u l=9.26u b=0             $ 1.2 kohm
 xrca     outn   xa    vss         rppd w=2u l=38.19u b=0            $ feedback, 4.9 kohm
 xcfa     outn   ga                cap_cmim w=52.8u l=52.8u          $ bridge, 4.18 pF, range A
@@ -20,10 +20,10 @@ xscfan   cfxa   rb    ga     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ range B sw
 xscfap   cfxa   ra    ga     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcfan   cfxa   ra    outn   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle capacitor
 xtcfap   cfxa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xraxa    inp    raxa  vss         rppd w=2u l=54.9u b=0             $ added in range A, 7.1 kohm
+xraxa    inp    raxa  vss         rppd w=2u l=49.87u b=0            $ added in range A, 6.46 kohm, 2.5 % more gain
 xsraxan  raxa   ra    xa     vss  sg13_lv_nmos w=40u l=0.13u ng=20  $ range A switch on the quiet end
 xsraxap  raxa   rb    xa     vdd  sg13_lv_pmos w=80u l=0.13u ng=40  $ PMOS half, twice the NMOS
-xrab     inn    xb    vss         rppd w=2u l=23.15u b=0            $ matched to xraa
+xrab     inn    xb    vss         rppd w=2u l=22.8u b=0             $ matched to xraa
 xrbb     xb     gb    vss         rppd w=2u l=9.26u b=0             $ matched to xrba
 xrcb     outp   xb    vss         rppd w=2u l=38.19u b=0            $ matched to xrca
 xcfb     outp   gb                cap_cmim w=52.8u l=52.8u          $ matched to xcfa
@@ -32,7 +32,7 @@ xscfbn   cfxb   rb    gb     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ matched sw
 xscfbp   cfxb   ra    gb     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcfbn   cfxb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ matched switch
 xtcfbp   cfxb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xraxb    inn    raxb  vss         rppd w=2u l=54.9u b=0             $ matched to xraxa
+xraxb    inn    raxb  vss         rppd w=2u l=49.87u b=0            $ matched to xraxa
 xsraxbn  raxb   ra    xb     vss  sg13_lv_nmos w=40u l=0.13u ng=20  $ matched switch
 xsraxbp  raxb   rb    xb     vdd  sg13_lv_pmos w=80u l=0.13u ng=40  $ PMOS half, twice the NMOS
 xcx      xa     xb                cap_cmim w=67.8u l=67.8u          $ shunt, 6.89 pF differential, range A
@@ -50,8 +50,8 @@ xm1b     d1b    gb    tail   vss  sg13_lv_nmos w=48u l=1.4u ng=8    $ matched to
 xmtail   tail   nb    vss    vss  sg13_lv_nmos w=24u l=1u ng=6      $ 6 units, 60 uA
 xm3a     d1a    cm1   vdd    vdd  sg13_lv_pmos w=36u l=2u ng=6      $ long load, 30 uA
 xm3b     d1b    cm1   vdd    vdd  sg13_lv_pmos w=36u l=2u ng=6      $ matched to xm3a
-xrcm1a   d1a    cm1   vss         rppd w=0.5u l=768u b=0            $ stage-one common mode, 400 kohm for gain
-xrcm1b   d1b    cm1   vss         rppd w=0.5u l=768u b=0            $ matched to xrcm1a
+xrcm1a   d1a    cm1   vss         rppd w=0.5u l=192u b=0            $ sets the stage-one common mode, 100 kohm
+xrcm1b   d1b    cm1   vss         rppd w=0.5u l=192u b=0            $ matched to xrcm1a
 
 * ------------------------------------------------------------------------------
 * Output stage

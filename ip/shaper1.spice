@@ -128,8 +128,8 @@ xm1b     d1b    sb    tail   vss  sg13_lv_nmos w=96u l=1.4u ng=16   $ matched to
 xmtail   tail   nb    vss    vss  sg13_lv_nmos w=40u l=1u ng=10     $ 10 units, 100 uA
 xm3a     d1a    cm1   vdd    vdd  sg13_lv_pmos w=48u l=2u ng=8      $ long load, 50 uA
 xm3b     d1b    cm1   vdd    vdd  sg13_lv_pmos w=48u l=2u ng=8      $ matched to xm3a
-xrcm1a   d1a    cm1   vss         rppd w=0.5u l=384u b=0            $ stage-one common mode, 200 kohm for gain
-xrcm1b   d1b    cm1   vss         rppd w=0.5u l=384u b=0            $ matched to xrcm1a
+xrcm1a   d1a    cm1   vss         rppd w=0.5u l=192u b=0            $ sets the stage-one common mode, 100 kohm
+xrcm1b   d1b    cm1   vss         rppd w=0.5u l=192u b=0            $ matched to xrcm1a
 
 * ------------------------------------------------------------------------------
 * Output stage
