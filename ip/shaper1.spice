@@ -54,7 +54,7 @@ xrr3     sr3    vss   vss         rppd w=1u l=38.82u b=0            $ degenerati
 xrr4     sr4    vss   vss         rppd w=1u l=38.82u b=0            $ matched to xrr3
 xmro     rbo    rfo   sro    vss  sg13_lv_nmos w=8u l=1u ng=2       $ sink, gate near rd so the first stage stays balanced
 xrro     sro    vss   vss         rppd w=1u l=19.41u b=0            $ 5 kohm, half of xrr3 for twice the current
-xmrs     rbo    pb    vdd    vdd  sg13_lv_pmos w=8u l=1u ng=2       $ two units, 10 uA keep xmro on in range A
+xmrs     rbo    pb    vdd    vdd  sg13_lv_pmos w=8u l=1u ng=2       $ two units, 10 uA, keeps xmro on in range A
 xrzr     rfo    rzr   vss         rppd w=1u l=38.82u b=0            $ nulling resistor, 10 kohm
 xccr     rzr    rbo               cap_cmim w=44.7u l=44.7u          $ Miller capacitor, 3 pF
 xrsr     rbo    refb  vss         rppd w=2u l=2u b=0                $ loop injection point, as xrsa

@@ -2,7 +2,7 @@ Current and noise of the later stages
 =====================================
 
 Shaper1, the biquad and the driver share 0.75 mA to 0.85 mA. The first build
-took 0.98 mA (stage_current bench, tt), most of it in the driver, whose pair
+took 0.965 mA (stage_current bench, tt), most of it in the driver, whose pair
 ran at 280 uA and its common-mode amplifier at 80 uA. The driver pair now runs
 at 180 uA with 86 Ohm of source degeneration a side, so its gm and loop stay
 as before and it still has twice the current that slewing the Miller
@@ -18,10 +18,10 @@ cell.
 ======== ============ ============
 Stage    First build  Now
 ======== ============ ============
-shaper1  251 uA       260 uA
+shaper1  250 uA       260 uA
 biquad   214 uA       210 uA
 driver   501 uA       371 uA
-Total    0.966 mA     0.841 mA
+Total    0.965 mA     0.841 mA
 ======== ============ ============
 
 Shaper1 carries 10 uA more than before, because its reference follower gained
