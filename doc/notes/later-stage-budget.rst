@@ -11,6 +11,11 @@ its tails, which keeps that loop's gain. The loads of the shaper1 and biquad
 amplifiers went from L = 1 um to 2 um at the same current, which lowered their
 share of the range-B noise by a fifth.
 
+The lower driver current costs linearity. nonlinearity_a rose from under
+0.26 % to 0.46 % at slow_cold and 0.42 % at fast_hot (linearity_a bench), and
+the pile-up error of two range-B hits 2 us apart from 0.73 % to 0.89 % at tt
+(pileup bench). Both stay inside their limits.
+
 The supply current of each stage, from the stage_current bench at tt, is given
 below. The 10 uA that the bias cell sends to each stage is counted in the bias
 cell.
