@@ -212,3 +212,129 @@ def test_raw_without_output_noise_fails(tmp_path):
     write_raw(tmp_path / "spec.raw", NAMES[:-1], [row[:-1] for row in noise_rows(3e-7, 1e-7, 2e-7)])
     with pytest.raises(enc.MeasureError):
         channel_figures.noise_shares(*channel_figures.read_ascii_raw(tmp_path / "spec.raw"))
+
+
+# ------------------------------------------------------------------------------
+# SAR window in every mode
+# ------------------------------------------------------------------------------
+def window_pulse(sign, amplitude=0.99, baseline=None):
+    time = np.arange(0, 3.2e-6, 0.5e-9)
+    rest = -0.504 * sign if baseline is None else baseline
+    return time, rest + sign * shaped(time, T0, amplitude, 160e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_margin_of_a_known_pulse(sign):
+    margin = channel_figures.window_margin(*window_pulse(sign), T0, sign)
+    assert margin == pytest.approx(0.6 - 0.504, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_margin_sees_the_far_edge(sign):
+    margin = channel_figures.window_margin(*window_pulse(sign, amplitude=1.2), T0, sign)
+    assert margin == pytest.approx(0.6 - (1.2 - 0.504), abs=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_pulse_of_wrong_sign_fails(sign):
+    time, value = window_pulse(sign)
+    with pytest.raises(enc.MeasureError):
+        channel_figures.window_margin(time, value, T0, -sign)
+
+
+def write_window(directory, margins):
+    for name, sign in channel_figures.COMBINATIONS.items():
+        baseline = -sign * (0.6 - margins.get(name, 0.096))
+        write(directory / f"window_{name}.txt", *window_pulse(sign, amplitude=0.5, baseline=baseline))
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+
+
+@pytest.mark.parametrize("order", [("a_pos", "b_neg"), ("b_neg", "a_pos")])
+def test_window_counts_and_picks_the_least(tmp_path, capsys, order):
+    write_window(tmp_path, {order[0]: 0.02, order[1]: -0.012})
+    assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["combinations_ok"]) == 3
+    assert float(printed["window_margin_mv"]) == pytest.approx(-12, abs=0.01)
+    assert float(printed[f"window_{order[0]}_margin_mv"]) == pytest.approx(20, abs=0.01)
+
+
+def test_window_all_inside(tmp_path, capsys):
+    write_window(tmp_path, {})
+    assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["combinations_ok"]) == 4
+    assert float(printed["window_margin_mv"]) == pytest.approx(96, abs=0.01)
+
+
+def test_window_missing_mode_fails(tmp_path, capsys):
+    write_window(tmp_path, {})
+    (tmp_path / "window_b_neg.txt").unlink()
+    assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_window_garbled_mode_fails(tmp_path, capsys):
+    write_window(tmp_path, {})
+    (tmp_path / "window_a_pos.txt").write_text("time value\n1e-9 oops\n")
+    assert channel_figures.main(["window", "--dir", str(tmp_path), "--t0", str(T0)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Delay of each block
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_time_of_a_ramp(sign):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    value = 0.4 + sign * 0.2 * np.clip((time - T0 - 10e-9) / 50e-9, 0, 1)
+    assert channel_figures.edge_time(time, value, T0) == pytest.approx(35e-9, rel=0.01)
+    assert channel_figures.rise_time(time, value, T0) == pytest.approx(40e-9, rel=0.01)
+
+
+def test_edge_time_ignores_a_slow_tail():
+    time = np.arange(0, 5e-6, 0.25e-9)
+    value = shaped(time, T0, 1.0, 150e-9) + 0.01 * (time > T0 + 1e-6)
+    assert channel_figures.edge_time(time, value, T0) == pytest.approx(
+        channel_figures.edge_time(time, shaped(time, T0, 1.0, 150e-9), T0), rel=1e-6)
+
+
+def test_edge_of_a_pulse_before_t0_fails():
+    time = np.arange(0, 2e-6, 0.25e-9)
+    value = shaped(time, T0 - 100e-9, 1.0, 150e-9)
+    with pytest.raises(enc.MeasureError):
+        channel_figures.edge_time(time, value, T0)
+
+
+# x^3 e^-x reaches half its peak (x = 3) at x = 1.3941
+HALF_HEIGHT_X = 1.39414
+
+
+def write_delay(directory, edges):
+    time = np.arange(0, 5e-6, 0.25e-9)
+    write(directory / "delay_b_csa.txt", time, 0.4 + 0.2 * np.clip((time - T0) / (2 * edges[0]), 0, 1))
+    for stage, edge in zip(channel_figures.STAGES[1:], edges[1:]):
+        peaking = 3 * edge / HALF_HEIGHT_X
+        write(directory / f"delay_b_{stage}.txt", time, -0.5 - shaped(time, T0, 1.0, peaking))
+
+
+@pytest.mark.parametrize("edges", [(10e-9, 60e-9, 150e-9, 190e-9), (10e-9, 110e-9, 150e-9, 170e-9)])
+def test_delay_of_each_block(tmp_path, capsys, edges):
+    write_delay(tmp_path, edges)
+    assert channel_figures.main(["delay", "--dir", str(tmp_path), "--mode", "b", "--t0", str(T0)]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["b_csa_delay_ns"]) == pytest.approx(edges[0] * 1e9, rel=0.02)
+    assert float(printed["b_csa_rise_ns"]) == pytest.approx(edges[0] * 1.6e9, rel=0.02)
+    for stage, earlier, later in zip(channel_figures.STAGES[1:], edges, edges[1:]):
+        assert float(printed[f"b_{stage}_delay_ns"]) == pytest.approx((later - earlier) * 1e9, abs=0.3)
+    assert float(printed["b_peaking_ns"]) == pytest.approx(3 * edges[3] / HALF_HEIGHT_X * 1e9, rel=0.005)
+
+
+def test_delay_with_a_missing_node_fails(tmp_path, capsys):
+    write_delay(tmp_path, (10e-9, 60e-9, 150e-9, 190e-9))
+    (tmp_path / "delay_b_biquad.txt").unlink()
+    assert channel_figures.main(["delay", "--dir", str(tmp_path), "--mode", "b", "--t0", str(T0)]) == 1
+    assert " = " not in capsys.readouterr().out

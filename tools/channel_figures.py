@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# channel_figures.py -- linearity, function and pile-up figures
+# channel_figures.py -- linearity, function, window, delay and pile-up figures
 # ==============================================================================
 """Figures of the channel testbenches that rest on several pulses.
 
@@ -96,6 +96,90 @@ def run_function(arguments):
             print(f"mode {name.upper()} fails: {', '.join(reasons)}", file=sys.stderr)
         good += not reasons
     print(f"modes_ok = {good}")
+
+
+# ------------------------------------------------------------------------------
+# SAR window in every mode
+# ------------------------------------------------------------------------------
+# Full-scale pulses of both ranges with either polarity, as window.sp names them
+COMBINATIONS = {
+    "a_neg": +1,
+    "a_pos": -1,
+    "b_pos": -1,
+    "b_neg": +1,
+}
+
+
+def window_margin(time, value, t0, sign):
+    """Least distance of the whole record to the window edge, in V, after
+    checking that the pulse goes the way its polarity sets."""
+    enc.measure_pulse(time, value, t0, sign)
+    return WINDOW_V - float(np.max(np.abs(value)))
+
+
+def run_window(arguments):
+    records = {name: enc.read_pulse(Path(arguments.dir) / f"window_{name}.txt") for name in COMBINATIONS}
+    good = 0
+    least = None
+    for name, sign in COMBINATIONS.items():
+        time, value = records[name]
+        try:
+            margin = window_margin(time, value, arguments.t0, sign)
+        except enc.MeasureError as error:
+            print(f"mode {name} fails: {error}", file=sys.stderr)
+            margin = None
+        if margin is not None:
+            print(f"window_{name}_margin_mv = {margin * 1e3:.6g}")
+            least = margin if least is None else min(least, margin)
+            if margin > 0:
+                good += 1
+            else:
+                print(f"mode {name} leaves the window by {-margin * 1e3:.1f} mV", file=sys.stderr)
+    if least is not None:
+        print(f"window_margin_mv = {least * 1e3:.6g}")
+    print(f"combinations_ok = {good}")
+
+
+# ------------------------------------------------------------------------------
+# Delay of each block
+# ------------------------------------------------------------------------------
+# The delay of a block is the shift of the leading edge at half height from
+# its input to its output. Unlike a mean time it ignores the slow pole-zero
+# tails, which would dominate a first moment.
+STAGES = ("csa", "shaper1", "biquad", "driver")
+
+
+def edge_time(time, value, t0, fraction=0.5):
+    """Time after t0 at which a pulse or step first reaches the given share of
+    its largest excursion, either direction, in s."""
+    signal = value - enc.baseline_before(time, value, t0)
+    after = np.nonzero(time >= t0)[0]
+    top = after[np.argmax(np.abs(signal[after]))]
+    if signal[top] == 0.0:
+        raise enc.MeasureError("no pulse after t0")
+    share = signal[after[0]:top + 1] / signal[top]
+    times = time[after[0]:top + 1]
+    index = int(np.argmax(share >= fraction))
+    if index == 0:
+        raise enc.MeasureError(f"the pulse is already past {fraction:.0%} at t0")
+    return float(np.interp(fraction, share[index - 1:index + 1], times[index - 1:index + 1])) - t0
+
+
+def rise_time(time, value, t0):
+    """10 to 90 % rise time of a step after t0, in s, either direction."""
+    return edge_time(time, value, t0, 0.9) - edge_time(time, value, t0, 0.1)
+
+
+def run_delay(arguments):
+    directory, mode = Path(arguments.dir), arguments.mode
+    records = {stage: enc.read_pulse(directory / f"delay_{mode}_{stage}.txt") for stage in STAGES}
+    edges = [edge_time(*records[stage], arguments.t0) for stage in STAGES]
+    output = enc.measure_pulse(*records["driver"], arguments.t0, MODES[mode]["sign"])
+    print(f"{mode}_peaking_ns = {output['peaking'] * 1e9:.6g}")
+    print(f"{mode}_csa_rise_ns = {rise_time(*records['csa'], arguments.t0) * 1e9:.6g}")
+    print(f"{mode}_csa_delay_ns = {edges[0] * 1e9:.6g}")
+    for stage, earlier, later in zip(STAGES[1:], edges, edges[1:]):
+        print(f"{mode}_{stage}_delay_ns = {(later - earlier) * 1e9:.6g}")
 
 
 # ------------------------------------------------------------------------------
@@ -202,6 +286,17 @@ def main(argv=None):
     command.add_argument("--dir", required=True)
     command.add_argument("--t0", type=float, required=True)
     command.set_defaults(run=run_function)
+
+    command = commands.add_parser("window", help="combinations_ok from the four window_*.txt")
+    command.add_argument("--dir", required=True)
+    command.add_argument("--t0", type=float, required=True)
+    command.set_defaults(run=run_window)
+
+    command = commands.add_parser("delay", help="CSA rise time and mean delay of each later block")
+    command.add_argument("--dir", required=True)
+    command.add_argument("--mode", choices=("a", "b"), required=True)
+    command.add_argument("--t0", type=float, required=True)
+    command.set_defaults(run=run_delay)
 
     command = commands.add_parser("pileup", help="second-peak error of two hits")
     command.add_argument("--pulse", required=True)
