@@ -5,11 +5,13 @@
 VENV    ?= .venv
 PYTHON  := $(abspath $(VENV))/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+GDS     := build/gds/csa_core.gds
 
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test signoff run clean
+.PHONY: all check test gds signoff run clean
 
 all: check
 
@@ -21,7 +23,13 @@ $(VENV)/.installed: requirements.txt
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest tests -q
 
-signoff: $(VENV)/.installed
+# Drawn cells
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+signoff: $(VENV)/.installed gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

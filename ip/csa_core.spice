@@ -51,13 +51,8 @@ xmfol   vdd    x      out    vss  sg13_lv_nmos  w=200u  l=0.3u ng=40   $ wide, l
 xmfs    out    nf     vss    vss  sg13_lv_nmos  w=60u   l=1u   ng=15   $ 15 times xmnf, 0.15 mA
 
 * ------------------------------------------------------------------------------
-* Compensation and wiring
+* Compensation
 * ------------------------------------------------------------------------------
 xccomp   x      vss   cap_cmim w=46.9u l=46.9u                         $ 3.3 pF, dominant pole, range A at 0 pF sets it
-Cw_x     x      vss   10f                                              $ wire estimate
-Cw_foldx foldx  vss   20f                                              $ wire estimate
-Cw_foldm foldm  vss   20f                                              $ wire estimate
-Cw_ncasx ncasx  vss   5f                                               $ wire estimate
-Cw_out   out    vss   10f                                              $ wire estimate
 
 .ends csa_core
