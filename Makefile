@@ -2,16 +2,16 @@
 # Makefile -- tests, sign-off and the main run of schist-shaper
 # ==============================================================================
 
-VENV    ?= .venv
-PYTHON  := $(abspath $(VENV))/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV     ?= .venv
+PYTHON   := $(abspath $(VENV))/bin/python
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
-GDS     := build/gds/csa_core.gds
+GDS      := build/gds/csa_core.gds
 
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test gds signoff run clean
+.PHONY: all check test gds layout-plot signoff run clean
 
 all: check
 
@@ -28,6 +28,9 @@ gds: $(GDS)
 
 build/gds/%.gds: layout/%.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+layout-plot: $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_csa_core.py
 
 signoff: $(VENV)/.installed gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

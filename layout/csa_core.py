@@ -16,38 +16,38 @@ PORTS  = ["in", "ref", "out", "x", "vdd", "vss", "pbf", "ibf", "pcasf", "freff",
 # ------------------------------------------------------------------------------
 # Every size must equal the one in the schematic (LVS compares them).
 
-# name        type     drain    gate     source   body     w (um)   l (um)  ng
+# name         type      drain     gate      source    body      w (um)    l (um)    ng
 TRANSISTORS = {
-    "xmtail": ("pmos", "tail",  "pbf",   "vdd",   "vdd",   1040,    0.5,    130),
-    "xmin":   ("pmos", "foldx", "in",    "tail",  "tail",  1600,    0.3,    160),
-    "xmref":  ("pmos", "foldm", "ref",   "tail",  "tail",  1600,    0.3,    160),
-    "xmsx":   ("nmos", "foldx", "ibf",   "sx",    "vss",   640,     0.5,    160),
-    "xmsm":   ("nmos", "foldm", "ibf",   "sm",    "vss",   640,     0.5,    160),
-    "xmcx":   ("nmos", "x",     "ncasx", "foldx", "vss",   240,     0.5,    24),
-    "xmcm":   ("nmos", "pm",    "ncasmf","foldm", "vss",   240,     0.5,    24),
-    "xmatx":  ("pmos", "atx",   "pbf",   "vdd",   "vdd",   48,      0.5,    6),
-    "xmax1":  ("pmos", "adx",   "freff", "atx",   "atx",   60,      1.0,    6),
-    "xmax2":  ("pmos", "ncasx", "foldx", "atx",   "atx",   60,      1.0,    6),
-    "xmax3":  ("nmos", "adx",   "adx",   "vss",   "vss",   3,       2.0,    2),
-    "xmax4":  ("nmos", "ncasx", "adx",   "vss",   "vss",   3,       2.0,    2),
-    "xmlm":   ("pmos", "pcm",   "pm",    "vdd",   "vdd",   200,     0.5,    20),
-    "xmlx":   ("pmos", "pcx",   "pm",    "vdd",   "vdd",   200,     0.5,    20),
-    "xmkm":   ("pmos", "pm",    "pcasf", "pcm",   "vdd",   320,     0.5,    32),
-    "xmkx":   ("pmos", "x",     "pcasf", "pcx",   "vdd",   320,     0.5,    32),
-    "xmfol":  ("nmos", "vdd",   "x",     "out",   "vss",   200,     0.3,    40),
-    "xmfs":   ("nmos", "out",   "nf",    "vss",   "vss",   60,      1.0,    15),
+    "xmtail": ("pmos",   "tail",   "pbf",    "vdd",    "vdd",    1040,     0.5,      130),
+    "xmin":   ("pmos",   "foldx",  "in",     "tail",   "tail",   1600,     0.3,      160),
+    "xmref":  ("pmos",   "foldm",  "ref",    "tail",   "tail",   1600,     0.3,      160),
+    "xmsx":   ("nmos",   "foldx",  "ibf",    "sx",     "vss",    640,      0.5,      160),
+    "xmsm":   ("nmos",   "foldm",  "ibf",    "sm",     "vss",    640,      0.5,      160),
+    "xmcx":   ("nmos",   "x",      "ncasx",  "foldx",  "vss",    240,      0.5,      24),
+    "xmcm":   ("nmos",   "pm",     "ncasmf", "foldm",  "vss",    240,      0.5,      24),
+    "xmatx":  ("pmos",   "atx",    "pbf",    "vdd",    "vdd",    48,       0.5,      6),
+    "xmax1":  ("pmos",   "adx",    "freff",  "atx",    "atx",    60,       1.0,      6),
+    "xmax2":  ("pmos",   "ncasx",  "foldx",  "atx",    "atx",    60,       1.0,      6),
+    "xmax3":  ("nmos",   "adx",    "adx",    "vss",    "vss",    3,        2.0,      2),
+    "xmax4":  ("nmos",   "ncasx",  "adx",    "vss",    "vss",    3,        2.0,      2),
+    "xmlm":   ("pmos",   "pcm",    "pm",     "vdd",    "vdd",    200,      0.5,      20),
+    "xmlx":   ("pmos",   "pcx",    "pm",     "vdd",    "vdd",    200,      0.5,      20),
+    "xmkm":   ("pmos",   "pm",     "pcasf",  "pcm",    "vdd",    320,      0.5,      32),
+    "xmkx":   ("pmos",   "x",      "pcasf",  "pcx",    "vdd",    320,      0.5,      32),
+    "xmfol":  ("nmos",   "vdd",    "x",      "out",    "vss",    200,      0.3,      40),
+    "xmfs":   ("nmos",   "out",    "nf",     "vss",    "vss",    60,       1.0,      15),
 }
 
-# name        type     a        b        w (um)   l (um)
+# name         type      a         b         w (um)    l (um)
 RESISTORS = {
-    "xrsx":   ("rppd", "sx",    "vss",   20,      19.2),
-    "xrsm":   ("rppd", "sm",    "vss",   20,      19.2),
+    "xrsx":   ("rppd",   "sx",     "vss",    20,       19.2),
+    "xrsm":   ("rppd",   "sm",     "vss",    20,       19.2),
 }
 
-# name        top      bottom   w (um)   l (um)
+# name         top       bottom    w (um)    l (um)
 CAPACITORS = {
-    "xccx":   ("ncasx", "vss",  63.2,    63.2),
-    "xccomp": ("x",     "vss",  46.9,    46.9),
+    "xccx":   ("ncasx",  "vss",    63.2,     63.2),
+    "xccomp": ("x",      "vss",    46.9,     46.9),
 }
 
 # ------------------------------------------------------------------------------
@@ -59,23 +59,23 @@ CAPACITORS = {
 # every letter has its share. Every MOS row gets a dummy at each end, tied to the
 # row's dummy net on every terminal.
 
-# row          well     dummy    segments: (pattern, devices, fingers a unit)
+# row           well     dummy    segments: (pattern, devices, fingers a unit)
 ROWS = [
-    ("caps",    None,   None,   [("AB",   ["xccx", "xccomp"], 1)]),
-    ("degen",   None,   None,   [("AB",   ["xrsx", "xrsm"], 1)]),
-    ("sink_0",  None,   "vss",  [("ABBA", ["xmsx", "xmsm"], 4)]),
-    ("sink_1",  None,   "vss",  [("BAAB", ["xmsx", "xmsm"], 4)]),
-    ("cascode", None,   "vss",  [("ABBA", ["xmcx", "xmcm"], 2)]),
-    ("output",  None,   "vss",  [("A",    ["xmfol"], 4), ("A", ["xmfs"], 3),
-                                 ("ABBA", ["xmax3", "xmax4"], 1)]),
-    ("pair_0",  "tail", "tail", [("ABBA", ["xmin", "xmref"], 2)]),
-    ("pair_1",  "tail", "tail", [("BAAB", ["xmin", "xmref"], 2)]),
-    ("pair_2",  "tail", "tail", [("ABBA", ["xmin", "xmref"], 2)]),
-    ("pair_3",  "tail", "tail", [("BAAB", ["xmin", "xmref"], 2)]),
-    ("tail",    "vdd",  "vdd",  [("A",    ["xmtail"], 2), ("A", ["xmatx"], 2)]),
-    ("boost",   "atx",  "atx",  [("ABBA", ["xmax1", "xmax2"], 3)]),
-    ("load",    "vdd",  "vdd",  [("ABBA", ["xmlm", "xmlx"], 2)]),
-    ("cascode_p", "vdd", "vdd", [("ABBA", ["xmkm", "xmkx"], 2)]),
+    ("caps",       None,    None,    [("AB",   ["xccx", "xccomp"], 1)]),
+    ("degen",      None,    None,    [("AB",   ["xrsx", "xrsm"], 1)]),
+    ("sink_0",     None,    "vss",   [("ABBA", ["xmsx", "xmsm"], 4)]),
+    ("sink_1",     None,    "vss",   [("BAAB", ["xmsx", "xmsm"], 4)]),
+    ("cascode",    None,    "vss",   [("ABBA", ["xmcx", "xmcm"], 2)]),
+    ("output",     None,    "vss",   [("A",    ["xmfol"], 4), ("A", ["xmfs"], 3),
+                                      ("ABBA", ["xmax3", "xmax4"], 1)]),
+    ("pair_0",     "tail",  "tail",  [("ABBA", ["xmin", "xmref"], 2)]),
+    ("pair_1",     "tail",  "tail",  [("BAAB", ["xmin", "xmref"], 2)]),
+    ("pair_2",     "tail",  "tail",  [("ABBA", ["xmin", "xmref"], 2)]),
+    ("pair_3",     "tail",  "tail",  [("BAAB", ["xmin", "xmref"], 2)]),
+    ("tail",       "vdd",   "vdd",   [("A",    ["xmtail"], 2), ("A", ["xmatx"], 2)]),
+    ("boost",      "atx",   "atx",   [("ABBA", ["xmax1", "xmax2"], 3)]),
+    ("load",       "vdd",   "vdd",   [("ABBA", ["xmlm", "xmlx"], 2)]),
+    ("cascode_p",  "vdd",   "vdd",   [("ABBA", ["xmkm", "xmkx"], 2)]),
 ]
 
 # ------------------------------------------------------------------------------
@@ -95,18 +95,19 @@ GATE_BAR      = (0.10, 0.50)   # above Activ, overlapping the poly ends
 TAP_SPACING   = 30.0     # longest run of units between two taps
 NWELL_MARGIN  = 1.5      # keeps the taps' nBuLay inside the generated one (NBL.a)
 PSD_MARGIN    = (0.18, 0.30)
+MIM_AREA_MAX  = 5625.0   # one cap_cmim device (MIM.g), about 8.4 pF
 DBU           = 0.001
 
 LAYERS = {
-    "GatPoly":   (5, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
+    "GatPoly":      (5, 0),
+    "Metal1":       (8, 0),
+    "Metal2":       (10, 0),
     "Metal2.label": (10, 25),
-    "Metal3":    (30, 0),
-    "pSD":       (14, 0),
-    "NWell":     (31, 0),
-    "Metal5":    (67, 0),
-    "TopMetal1": (126, 0),
+    "Metal3":       (30, 0),
+    "pSD":          (14, 0),
+    "NWell":        (31, 0),
+    "Metal5":       (67, 0),
+    "TopMetal1":    (126, 0),
 }
 
 # ------------------------------------------------------------------------------
@@ -132,7 +133,7 @@ def rect(layer, x1, y1, x2, y2):
 def pcell(name, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in pcell_cache:
-        cell = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        cell = layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError("PCell %s not found; is KLAYOUT_PATH set?" % name)
         pcell_cache[key] = cell
@@ -202,6 +203,9 @@ def resistor_unit(device):
 
 def capacitor_unit(device):
     top_net, bottom_net, w, l = CAPACITORS[device]
+    if w * l > MIM_AREA_MAX:
+        raise ValueError("%s: %.0f um2 is over the largest MIM device; split it into "
+                         "parallel instances in the schematic" % (device, w * l))
     cell = pcell("cmim", w=size(w), l=size(l))
     plate = shapes_of(cell, "Metal5")[0]
     top_plate = shapes_of(cell, "TopMetal1")[0]
@@ -273,7 +277,6 @@ if missing:
 # ------------------------------------------------------------------------------
 tracks = []          # (net, y, x_end)
 row_y = 0.0
-row_x = 0.0          # set once the channel width is known; units are placed relative
 
 nets = sorted({t[1] for t in TRANSISTORS.values()} | {t[2] for t in TRANSISTORS.values()}
               | {t[3] for t in TRANSISTORS.values()} | {t[4] for t in TRANSISTORS.values()}
