@@ -156,7 +156,7 @@ def via(bottom, top_layer, x, y, columns=1, rows=1):
 
 
 def size(value):
-    return "%.4gu" % value
+    return "%.6gu" % value
 
 
 # ------------------------------------------------------------------------------
@@ -167,28 +167,28 @@ def size(value):
 # kind names the layer of the stub.
 
 class Unit:
-    def __init__(self, cell, width, bottom, top_edge, terminals, extra=None):
+    def __init__(self, cell, width, bottom, top_edge, terminals, gate_bar=None):
         self.cell, self.width = cell, width
         self.bottom, self.top = bottom, top_edge
         self.terminals = terminals
-        self.extra = extra
+        self.gate_bar = gate_bar
 
 
 def mos_unit(device, fingers, dummy_net=None):
     kind, drain, gate, source, body, w, l, ng = TRANSISTORS[device]
     finger_width = w / ng
     cell = pcell(kind, w=size(finger_width * fingers), l=size(l), ng=fingers)
-    active = shapes_of(cell, "Metal1")
+    strips = shapes_of(cell, "Metal1")
     poly = shapes_of(cell, "GatPoly")
     activ_top = finger_width
     terminals = []
-    for index, strip in enumerate(active):
+    for index, strip in enumerate(strips):
         net = dummy_net or (source if index % 2 == 0 else drain)
         terminals.append((net, "below", (strip[0] + strip[2]) / 2, strip[1], "mos_strip"))
     centre = (poly[0][0] + poly[-1][2]) / 2
     terminals.append((dummy_net or gate, "above", centre, activ_top, "mos_gate"))
-    extra = (poly[0][0], poly[-1][2], activ_top)
-    return Unit(cell, active[-1][2] + active[0][0], 0.0, activ_top + GATE_BAR[1], terminals, extra)
+    gate_bar = (poly[0][0], poly[-1][2], activ_top)
+    return Unit(cell, strips[-1][2] + strips[0][0], 0.0, activ_top + GATE_BAR[1], terminals, gate_bar)
 
 
 def resistor_unit(device):
@@ -312,7 +312,7 @@ for row_name, well_net, dummy_net, segments in ROWS:
         placed.append((tap, x))
         x += tap.width + TAP_GAP
         run_start, since_tap = x, 0.0
-        for index, group in enumerate(groups):
+        for group in groups:
             group_width = sum(unit.width for unit in group) + UNIT_GAP * (len(group) - 1)
             if since_tap > 0 and since_tap + group_width > TAP_SPACING:
                 runs.append((run_start, x - UNIT_GAP))
@@ -353,8 +353,8 @@ for row_name, well_net, dummy_net, segments in ROWS:
     # units, stubs and vias
     for unit, ux in placed:
         place(unit.cell, ux, base)
-        if unit.extra:
-            poly_left, poly_right, activ_top = unit.extra
+        if unit.gate_bar:
+            poly_left, poly_right, activ_top = unit.gate_bar
             rect("GatPoly", ux + poly_left, base + activ_top + GATE_BAR[0],
                  ux + poly_right, base + activ_top + GATE_BAR[1])
         for net, side, tx, ty, kind in unit.terminals:
