@@ -1,5 +1,5 @@
 # ==============================================================================
-# csa_core.py -- draws the CSA core from the kit's PCells
+# csa_core.py -- draws the CSA core from the PDK's PCells
 # ==============================================================================
 # Run from the project root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa_core.py
@@ -14,40 +14,34 @@ PORTS  = ["in", "ref", "out", "x", "vdd", "vss", "pbf", "ibf", "pcasf", "freff",
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-# Every size must equal the one in the schematic (LVS compares them).
+# Every size must equal the schematic's (LVS compares them), and the nets are
+# in the schematic's order: drain gate source body, or the two terminals with
+# the MIM's top plate first.
 
-# name         type      drain     gate      source    body      w (um)    l (um)    ng
-TRANSISTORS = {
-    "xmtail": ("pmos",   "tail",   "pbf",    "vdd",    "vdd",    1040,     0.5,      130),
-    "xmin":   ("pmos",   "foldx",  "in",     "tail",   "tail",   1600,     0.3,      160),
-    "xmref":  ("pmos",   "foldm",  "ref",    "tail",   "tail",   1600,     0.3,      160),
-    "xmsx":   ("nmos",   "foldx",  "ibf",    "sx",     "vss",    640,      0.5,      160),
-    "xmsm":   ("nmos",   "foldm",  "ibf",    "sm",     "vss",    640,      0.5,      160),
-    "xmcx":   ("nmos",   "x",      "ncasx",  "foldx",  "vss",    240,      0.5,      24),
-    "xmcm":   ("nmos",   "pm",     "ncasmf", "foldm",  "vss",    240,      0.5,      24),
-    "xmatx":  ("pmos",   "atx",    "pbf",    "vdd",    "vdd",    48,       0.5,      6),
-    "xmax1":  ("pmos",   "adx",    "freff",  "atx",    "atx",    60,       1.0,      6),
-    "xmax2":  ("pmos",   "ncasx",  "foldx",  "atx",    "atx",    60,       1.0,      6),
-    "xmax3":  ("nmos",   "adx",    "adx",    "vss",    "vss",    3,        2.0,      2),
-    "xmax4":  ("nmos",   "ncasx",  "adx",    "vss",    "vss",    3,        2.0,      2),
-    "xmlm":   ("pmos",   "pcm",    "pm",     "vdd",    "vdd",    200,      0.5,      20),
-    "xmlx":   ("pmos",   "pcx",    "pm",     "vdd",    "vdd",    200,      0.5,      20),
-    "xmkm":   ("pmos",   "pm",     "pcasf",  "pcm",    "vdd",    320,      0.5,      32),
-    "xmkx":   ("pmos",   "x",      "pcasf",  "pcx",    "vdd",    320,      0.5,      32),
-    "xmfol":  ("nmos",   "vdd",    "x",      "out",    "vss",    200,      0.3,      40),
-    "xmfs":   ("nmos",   "out",    "nf",     "vss",    "vss",    60,       1.0,      15),
-}
-
-# name         type      a         b         w (um)    l (um)
-RESISTORS = {
-    "xrsx":   ("rppd",   "sx",     "vss",    20,       19.2),
-    "xrsm":   ("rppd",   "sm",     "vss",    20,       19.2),
-}
-
-# name         top       bottom    w (um)    l (um)
-CAPACITORS = {
-    "xccx":   ("ncasx",  "vss",    63.2,     63.2),
-    "xccomp": ("x",      "vss",    46.9,     46.9),
+# name         type      nets                           w (um)    l (um)    ng
+DEVICES = {
+    "xmtail": ("pmos",   "tail pbf vdd vdd",            1040,     0.5,      130),
+    "xmin":   ("pmos",   "foldx in tail tail",          1600,     0.3,      160),
+    "xmref":  ("pmos",   "foldm ref tail tail",         1600,     0.3,      160),
+    "xmsx":   ("nmos",   "foldx ibf sx vss",            640,      0.5,      160),
+    "xmsm":   ("nmos",   "foldm ibf sm vss",            640,      0.5,      160),
+    "xmcx":   ("nmos",   "x ncasx foldx vss",           240,      0.5,      24),
+    "xmcm":   ("nmos",   "pm ncasmf foldm vss",         240,      0.5,      24),
+    "xmatx":  ("pmos",   "atx pbf vdd vdd",             48,       0.5,      6),
+    "xmax1":  ("pmos",   "adx freff atx atx",           60,       1.0,      6),
+    "xmax2":  ("pmos",   "ncasx foldx atx atx",         60,       1.0,      6),
+    "xmax3":  ("nmos",   "adx adx vss vss",             3,        2.0,      2),
+    "xmax4":  ("nmos",   "ncasx adx vss vss",           3,        2.0,      2),
+    "xmlm":   ("pmos",   "pcm pm vdd vdd",              200,      0.5,      20),
+    "xmlx":   ("pmos",   "pcx pm vdd vdd",              200,      0.5,      20),
+    "xmkm":   ("pmos",   "pm pcasf pcm vdd",            320,      0.5,      32),
+    "xmkx":   ("pmos",   "x pcasf pcx vdd",             320,      0.5,      32),
+    "xmfol":  ("nmos",   "vdd x out vss",               200,      0.3,      40),
+    "xmfs":   ("nmos",   "out nf vss vss",              60,       1.0,      15),
+    "xrsx":   ("rppd",   "sx vss",                      20,       19.2,     1),
+    "xrsm":   ("rppd",   "sm vss",                      20,       19.2,     1),
+    "xccx":   ("cmim",   "ncasx vss",                   63.2,     63.2,     1),
+    "xccomp": ("cmim",   "x vss",                       46.9,     46.9,     1),
 }
 
 # ------------------------------------------------------------------------------
@@ -175,7 +169,8 @@ class Unit:
 
 
 def mos_unit(device, fingers, dummy_net=None):
-    kind, drain, gate, source, body, w, l, ng = TRANSISTORS[device]
+    kind, nets, w, l, ng = DEVICES[device]
+    drain, gate, source, body = nets.split()
     finger_width = w / ng
     cell = pcell(kind, w=size(finger_width * fingers), l=size(l), ng=fingers)
     strips = shapes_of(cell, "Metal1")
@@ -192,7 +187,8 @@ def mos_unit(device, fingers, dummy_net=None):
 
 
 def resistor_unit(device):
-    kind, node_a, node_b, w, l = RESISTORS[device]
+    kind, nets, w, l, _ = DEVICES[device]
+    node_a, node_b = nets.split()
     cell = pcell(kind, w=size(w), l=size(l), b=0)
     pads = shapes_of(cell, "Metal1")
     low, high = pads[0], pads[-1]
@@ -202,7 +198,8 @@ def resistor_unit(device):
 
 
 def capacitor_unit(device):
-    top_net, bottom_net, w, l = CAPACITORS[device]
+    _, nets, w, l, _ = DEVICES[device]
+    top_net, bottom_net = nets.split()
     if w * l > MIM_AREA_MAX:
         raise ValueError("%s: %.0f um2 is over the largest MIM device; split it into "
                          "parallel instances in the schematic" % (device, w * l))
@@ -224,17 +221,22 @@ def tap_unit(well_net):
     return Unit(cell, 1.0, 0.0, 1.0, [(net, "below", 0.5, 0.03, "metal1_pad")])
 
 
+def is_transistor(device):
+    return DEVICES[device][0] in ("pmos", "nmos")
+
+
 def unit_of(device, fingers):
-    if device in TRANSISTORS:
+    kind = DEVICES[device][0]
+    if kind in ("pmos", "nmos"):
         return mos_unit(device, fingers)
-    if device in RESISTORS:
+    if kind == "rppd":
         return resistor_unit(device)
     return capacitor_unit(device)
 
 
 def unit_count(device, fingers):
-    if device in TRANSISTORS:
-        ng = TRANSISTORS[device][7]
+    if is_transistor(device):
+        ng = DEVICES[device][4]
         if ng % fingers:
             raise ValueError("%s: %d fingers do not split into units of %d" % (device, ng, fingers))
         return ng // fingers
@@ -267,8 +269,7 @@ for _, _, _, segments in ROWS:
         for device in devices:
             appearances[device] = appearances.get(device, 0) + 1
 
-every_device = list(TRANSISTORS) + list(RESISTORS) + list(CAPACITORS)
-missing = [device for device in every_device if device not in appearances]
+missing = [device for device in DEVICES if device not in appearances]
 if missing:
     raise ValueError("not placed: %s" % ", ".join(missing))
 
@@ -278,15 +279,12 @@ if missing:
 tracks = []          # (net, y, x_end)
 row_y = 0.0
 
-nets = sorted({t[1] for t in TRANSISTORS.values()} | {t[2] for t in TRANSISTORS.values()}
-              | {t[3] for t in TRANSISTORS.values()} | {t[4] for t in TRANSISTORS.values()}
-              | {t[1] for t in RESISTORS.values()} | {t[2] for t in RESISTORS.values()}
-              | {t[0] for t in CAPACITORS.values()} | {t[1] for t in CAPACITORS.values()})
+nets = sorted({net for entry in DEVICES.values() for net in entry[1].split()})
 trunk_x = {net: (index + 0.5) * TRUNK_PITCH for index, net in enumerate(nets)}
 row_x = len(nets) * TRUNK_PITCH + 2.0
 
 for row_name, well_net, dummy_net, segments in ROWS:
-    is_mos = all(device in TRANSISTORS for _, devices, _ in segments for device in devices)
+    is_mos = all(is_transistor(device) for _, devices, _ in segments for device in devices)
 
     # units in pattern groups, dummies at both ends
     groups = []

@@ -53,9 +53,9 @@ lowest track. The substrate has one net, vss.
 3 New sizes
 -----------
 
-Every size is in the three tables at the top of the script (TRANSISTORS,
-RESISTORS, CAPACITORS), in the order of the schematic, and must equal the
-schematic. The row table (ROWS) gives each row its well net, dummy net and
+Every device is one line of the table DEVICES at the top of the script, with
+its nets in the order of the schematic's instance line and its sizes, which
+must equal the schematic's. The row table (ROWS) gives each row its well net, dummy net and
 segments. A segment names its devices by letter in a pattern and the fingers
 of one unit PCell. A device's units are shared evenly among the rows that
 name it, so the script stops with a message when a finger count does not
