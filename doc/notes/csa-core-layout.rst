@@ -74,8 +74,9 @@ the row table as context, so it must be made again when that line changes.
 ---------
 
 The results below come from ``signoff run signoff/csa_core.toml -j 1`` at
-commit f938de0, which ended SIGNOFF PASS in 18 min 45 s on one core. They
-hold for the sizes of the schematic in that commit.
+commit 6bfe12d, which ended SIGNOFF PASS in 17 min 54 s on one core (an
+earlier run at f938de0 gave the same figures). They hold for the sizes of the
+schematic in that commit.
 
 ============================== =============================================
 Check                          Result
