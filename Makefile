@@ -11,7 +11,7 @@ GDS      := build/gds/csa_core.gds
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test gds layout-plot signoff run enc-floor crossings clean
+.PHONY: all check test gds extract layout-plot signoff run enc-floor crossings clean
 
 all: check
 
@@ -29,10 +29,16 @@ gds: $(GDS)
 build/gds/%.gds: layout/%.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
+# Magic's extraction has one transistor a finger, which slows every channel
+# bench about eight times, so the sign-off simulates it with parallel fingers merged.
+extract: $(VENV)/.installed gds
+	signoff extract signoff/csa_core.toml csa_core -D merged=
+	$(PYTHON) tools/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core.merged.spice
+
 layout-plot: $(GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_csa_core.py
 
-signoff: $(VENV)/.installed gds
+signoff: $(VENV)/.installed extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

@@ -1,0 +1,83 @@
+# ==============================================================================
+# test_merge_fingers.py -- tests of the extraction finger merge
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import merge_fingers  # noqa: E402
+
+CASE = Path(__file__).parent / "cases" / "extracted_pair.spice"
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[5].startswith("sg13_"):
+            found[words[0]] = (words[1:5], dict(word.split("=") for word in words[6:]))
+    return found
+
+
+def test_parallel_fingers_become_one_device():
+    text, fingers, count = merge_fingers.merge(CASE.read_text())
+    merged = devices(text)
+    assert (fingers, count) == (6, 3)
+    nets, parameters = merged["X0"]
+    assert nets == ["tail", "in", "da", "tail"]
+    assert parameters["w"] == "20u"
+    assert parameters["ng"] == "2"
+
+
+def test_junctions_follow_the_finger_orientation():
+    merged = devices(merge_fingers.merge(CASE.read_text())[0])
+    # X1 is drawn drain-first, so its 1.9p drain joins X0's 1.9p source side
+    parameters = merged["X0"][1]
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx(6.8e-12)
+    assert merge_fingers.value(parameters["as"]) == pytest.approx(3.8e-12)
+    assert merge_fingers.value(parameters["pd"]) == pytest.approx(41.36e-6)
+
+
+def test_orientation_order_does_not_matter():
+    text = CASE.read_text().replace("X0 tail in da", "X9 tail in da")
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("X9"))
+    second = next(index for index, line in enumerate(lines) if line.startswith("X1 "))
+    lines[first], lines[second] = lines[second], lines[first]
+    parameters = devices(merge_fingers.merge("\n".join(lines))[0])["X1"][1]
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx(3.8e-12)
+    assert merge_fingers.value(parameters["as"]) == pytest.approx(6.8e-12)
+
+
+def test_other_gate_or_length_stays_apart():
+    merged = devices(merge_fingers.merge(CASE.read_text())[0])
+    assert merged["X2"][1]["w"] == "20u"
+    assert merged["X5"][1]["l"] == "0.4u"
+    assert merged["X5"][1]["ng"] == "1"
+
+
+def test_tied_dummy_is_dropped_and_other_lines_kept():
+    text = merge_fingers.merge(CASE.read_text())[0]
+    assert "X3 " not in text
+    assert "Cw0 da db 1.2e-15" in text
+    assert "X6 da vss vss rppd l=19.2u w=20u b=0" in text
+    assert text.rstrip().endswith(".ends pair")
+
+
+def test_garbled_number_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(CASE.read_text().replace("w=10u l=0.2u pre", "w=10uu l=0.2u pre", 1))
+
+
+def test_missing_width_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(CASE.read_text().replace(" w=10u l=0.2u pre", " l=0.2u pre", 1))
+
+
+def test_missing_or_empty_netlist_fails(tmp_path):
+    assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 2
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    assert merge_fingers.main([str(tmp_path / "empty.spice"), str(tmp_path / "out.spice")]) == 2

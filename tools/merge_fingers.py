@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# merge_fingers.py -- parallel MOS fingers of an extraction as one device
+# ==============================================================================
+"""Merges the parallel fingers of Magic's extraction into one instance each.
+
+Magic writes one transistor a gate finger, so the extracted csa_core has about
+a thousand PSP instances where its schematic has twenty. Fingers with the same
+model, gate, body, length and pair of source and drain nets (in either order)
+become one instance with w, the junction areas and the perimeters summed and
+ng the number of fingers. A device whose four terminals are one net (a tied
+dummy) is dropped, because each of its junctions is shorted. Every other line,
+the wiring capacitors included, is kept as it is.
+"""
+
+import argparse
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+
+
+class MergeError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"unreadable number {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def parse_mos(words):
+    """Nets, model and parameters of one extracted MOS line."""
+    name, drain, gate, source, body, model, *rest = words
+    parameters = OrderedDict()
+    for word in rest:
+        key, sign, text = word.partition("=")
+        if not sign:
+            raise MergeError(f"{name}: parameter {word!r} has no value")
+        parameters[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise MergeError(f"{name}: no {key}")
+    return name, drain, gate, source, body, model, parameters
+
+
+def merge(text):
+    """The netlist with its parallel fingers merged, and the counts before and after."""
+    lines = text.splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise MergeError("no .subckt in the netlist")
+    groups = OrderedDict()
+    kept = []
+    fingers = 0
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS_MODELS:
+            name, drain, gate, source, body, model, parameters = parse_mos(words)
+            fingers += 1
+            if drain == gate == source == body:
+                continue
+            low, high = sorted((drain, source))
+            key = (model, gate, body, value(parameters["l"]), low, high)
+            if key not in groups:
+                groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
+                               "parameters": parameters, "sums": dict.fromkeys(SUMMED, 0.0)}
+                kept.append(key)
+            group = groups[key]
+            group["count"] += 1
+            # A finger drawn the other way round brings its drain junction to
+            # the group's source.
+            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if drain != group["drain"] else {}
+            for field in SUMMED:
+                if field in parameters:
+                    group["sums"][swap.get(field, field)] += value(parameters[field])
+        else:
+            kept.append(line)
+
+    out = []
+    for item in kept:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        group = groups[item]
+        model, gate, body = item[0], item[1], item[2]
+        parameters = OrderedDict(group["parameters"])
+        for field in SUMMED:
+            if field in parameters:
+                unit = "p" if field in ("ad", "as") else "u"
+                scale = 1e-12 if unit == "p" else 1e-6
+                parameters[field] = f"{group['sums'][field] / scale:.6g}{unit}"
+        parameters["ng"] = str(group["count"])
+        out.append(" ".join([group["name"], group["drain"], gate, group["source"], body, model] +
+                            [f"{key}={text}" for key, text in parameters.items()]))
+    return "\n".join(out) + "\n", fingers, len(groups)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("source")
+    parser.add_argument("target")
+    arguments = parser.parse_args(argv)
+    try:
+        text, fingers, devices = merge(Path(arguments.source).read_text())
+    except (OSError, MergeError, ValueError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 2
+    Path(arguments.target).write_text(text)
+    print(f"merge_fingers: {fingers} fingers into {devices} devices, written to {arguments.target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
