@@ -42,12 +42,22 @@ Cw_vcm  vcm    vss    10f                                           $ wire estim
 * ------------------------------------------------------------------------------
 * CSA reference
 * ------------------------------------------------------------------------------
-* Both taps are shares of vdd. The CSA cascode node keeps a nearly fixed
-* floor and a ceiling that follows vdd, and the replica follower takes one
-* follower Vgs off the selected tap, so that node idles on the tap voltage.
-xrtop   vdd    taphi  vss    rppd  w=1u  l=277u b=0                 $ divider, 0.70 vdd at taphi
-xrtaphi taphi  tapn   vss    rppd  w=1u  l=208u b=0                 $ divider, 0.475 vdd at tapn
-xrtapn  tapn   vss    vss    rppd  w=1u  l=438u b=0                 $ divider, 5 uA
+* The selected tap sets the idle level of the CSA cascode node x, and the
+* replica follower takes one follower Vgs off it for vref. Neither tap is a
+* share of vdd. For negative charge x must idle above the folding-node floor
+* and rise from there. Its tap is a unit current through xrtapn and a copy of
+* the replica, so vref is the drop across xrtapn, a bias current times rppd
+* like the folding-node reference itself. x then sits one follower Vgs above
+* vref, which keeps the NMOS cascode clear of the floor at 85 C and leaves
+* the follower sink its margin at -20 C. For positive charge x idles a fixed
+* drop below vdd, under the PMOS cascode load, and falls from there.
+xmtn    tapn   pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
+xrtapn  tapn   tapd   vss    rppd  w=1u  l=269u b=0                 $ 70 kohm, 0.35 V
+xmtd    tapd   tapd   vss    vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ matches xmrep, so vref is the drop of xrtapn
+xmthp   tapm   pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
+xmthd   tapm   tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2
+xmtp    taphi  tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2   $ long, so the drop follows the unit current
+xrtapp  vdd    taphi  vss    rppd  w=1u  l=300u b=0                 $ 78 kohm, 0.39 V below vdd
 xmsn    tapn   pn     gate   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ tap switch, static
 xmsnp   tapn   pp     gate   vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ tap switch, static
 xmsp    taphi  pp     gate   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ tap switch, static
@@ -59,13 +69,13 @@ Cw_gate gate   vss    5f                                            $ wire estim
 * Reference filter
 * Its resistor acts as a parallel noise current at the CSA input, so R C^2 is
 * held above 2.2e-14 Ohm F^2 at fast_hot, where rhigh falls to 0.65 of its
-* value and the capacitor to 0.9 (3.2e-14 there). It settles in about 5 ms, so
-* every testbench starts from the operating point. The gate leakage of the CSA
-* input pair flows through it and lifts vref by about 10 mV at 27 C and 19 mV
-* at fast_hot, which is why the resistor is not made longer.
-xrf1    vraw   rf1    vss    rhigh w=0.5u l=2315u b=0               $ ten units, 7.5 Mohm
-xrf2    rf1    vref   vss    rhigh w=0.5u l=2315u b=0               $ ten units, 7.5 Mohm
-xcf1    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF, 64 pF in all
+* value and the capacitor to 0.9 (2.5e-14 there). It settles in about 3 ms, so
+* every testbench starts from the operating point. The gate leakage of the
+* wide CSA input pair flows through the resistor, which is therefore kept to
+* 5.25 Mohm, so vref rises by about 15 mV at fast_hot.
+xrf1    vraw   rf1    vss    rhigh w=0.5u l=926u  b=0               $ four units, 3 Mohm
+xrf2    rf1    vref   vss    rhigh w=0.5u l=694.5u b=0              $ three units, 5.25 Mohm in all
+xcf1    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF, 96 pF in all
 xcf2    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 xcf3    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 xcf4    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
@@ -73,5 +83,9 @@ xcf5    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 xcf6    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 xcf7    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 xcf8    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf9    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf10   vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf11   vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
+xcf12   vref   vss    cap_cmim w=73u l=73u                          $ 8 pF
 
 .ends bias

@@ -23,13 +23,13 @@ xrf3    rfb    rfc    vss    rhigh w=0.5u l=231.5u b=0              $ unit
 xrf4    rfc    fb     vss    rhigh w=0.5u l=231.5u b=0              $ unit, 3 Mohm in all
 xcf     in     fb     cap_cmim w=18.3u l=18.3u                      $ unit, 0.505 pF
 
-* Range B adds 2.02 pF and 0.75 Mohm
+* Range B adds 2.02 pF and 1.2 Mohm
 * The added capacitor is switched at its input plate, so range A leaves no idle
 * capacitance on the input. In range A its open plate is tied to fb, not to
 * ref, so it holds no charge and couples nothing into the filtered reference.
-xrb     in     rbo    vss    rhigh w=0.5u l=231.5u b=0              $ unit, 0.6 Mohm with xrf1..4
-xmrbn   rbo    rb     fb     vss  sg13_lv_nmos  w=2u   l=0.13u ng=1 $ small against 0.75 Mohm
-xmrbp   rbo    ra     fb     vdd  sg13_lv_pmos  w=4u   l=0.13u ng=1 $ small against 0.75 Mohm
+xrb     in     rbo    vss    rhigh w=0.5u l=370.4u b=0              $ 1.6 units, 0.86 Mohm with xrf1..4, eight times Rpz
+xmrbn   rbo    rb     fb     vss  sg13_lv_nmos  w=2u   l=0.13u ng=1 $ small against 1.2 Mohm
+xmrbp   rbo    ra     fb     vdd  sg13_lv_pmos  w=4u   l=0.13u ng=1 $ small against 1.2 Mohm
 xcb1    cbin   fb     cap_cmim w=18.3u l=18.3u                      $ unit
 xcb2    cbin   fb     cap_cmim w=18.3u l=18.3u                      $ unit
 xcb3    cbin   fb     cap_cmim w=18.3u l=18.3u                      $ unit
@@ -41,11 +41,11 @@ xmtap   cbin   rb     fb     vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ shorts the
 
 * Range B compensation
 * Range B at 0 pF feeds back 0.45 of the output against 0.14 in range A, so it
-* needs 8.3 pF more on the cascode node x. The added capacitor is switched at
+* needs 12 pF more on the cascode node x. The added capacitor is switched at
 * its vss plate, where an NMOS switch is fully on. In range A that plate is
 * held at x by a small gate that carries no signal current.
-xccb1   x      ccb    cap_cmim w=52.6u l=52.6u                      $ 4.15 pF
-xccb2   x      ccb    cap_cmim w=52.6u l=52.6u                      $ 4.15 pF, 8.3 pF in all
+xccb1   x      ccb    cap_cmim w=63.2u l=63.2u                      $ 6 pF
+xccb2   x      ccb    cap_cmim w=63.2u l=63.2u                      $ 6 pF, 12 pF in all
 xmccb   ccb    rb     vss    vss  sg13_lv_nmos  w=40u  l=0.13u ng=8 $ about 30 ohm, zero above 600 MHz
 xmcban  ccb    ra     x      vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ holds the idle plate, static
 xmcbap  ccb    rb     x      vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ holds the idle plate, static

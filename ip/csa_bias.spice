@@ -10,23 +10,23 @@
 * Every NMOS copy of ib carries the same rppd drop as the folding sinks, so
 * the large ratio still holds.
 xmbias  ib     ib     sb0    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
-xrb0    sb0    vss    vss    rppd  w=1u   l=77u  b=0                   $ 20 kohm, 0.2 V
+xrb0    sb0    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm, 0.18 V
 xmbp    pb     ib     sb1    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
-xrb1    sb1    vss    vss    rppd  w=1u   l=77u  b=0                   $ 20 kohm, 0.2 V
+xrb1    sb1    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm, 0.18 V
 xmpb    pb     pb     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ PMOS unit, 10 uA
 xmbc    pcas   ib     sb2    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
-xrb2    sb2    vss    vss    rppd  w=1u   l=77u  b=0                   $ 20 kohm, 0.2 V
-xmpcd   pcas   pcas   sp3    vdd  sg13_lv_pmos  w=32u   l=0.5u ng=4    $ load cascode replica, 10 uA
-xrp3    vdd    sp3    vss    rppd  w=1u   l=46u  b=0                   $ 12 kohm, 0.12 V across the load mirror
+xrb2    sb2    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm, 0.18 V
+xmpcd   pcas   pcas   sp3    vdd  sg13_lv_pmos  w=20u   l=0.5u ng=2    $ load cascode replica, 10 uA
+xrp3    vdd    sp3    vss    rppd  w=1u   l=81u  b=0                   $ 21 kohm, 0.21 V across the load mirror
 xmpf    nf     pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
-xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=4u    l=1u   ng=1    $ follower sink reference
+xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ follower sink reference
 
 * Folding-node reference and m-side cascode gate
 * One unit current sets fref across xrfr and, one cascode Vgs above it, the
 * gate of the m-side cascode, so foldm sits near fref without a booster.
 xmpr    ncasr  pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
-xmcr    ncasr  ncasr  fref   vss  sg13_lv_nmos  w=27u   l=0.5u ng=3    $ current density of xmcm
-xrfr    fref   vss    vss    rppd  w=1u   l=139u b=0                   $ 36 kohm, sink drop plus 0.16 V
+xmcr    ncasr  ncasr  fref   vss  sg13_lv_nmos  w=40u   l=0.3u ng=4    $ current density of xmcm
+xrfr    fref   vss    vss    rppd  w=1u   l=144u b=0                   $ 37.5 kohm, sink drop plus 0.195 V
 
 * ------------------------------------------------------------------------------
 * Bias line filters

@@ -7,53 +7,58 @@
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-xmtail  tail   pbf    vdd    vdd  sg13_lv_pmos  w=1040u l=0.5u ng=130  $ 130 units, 1.3 mA
-xmin    foldx  in     tail   tail sg13_lv_pmos  w=1600u l=0.3u ng=160  $ moderate inversion, gm/Id 21, 0.67 mA
-xmref   foldm  ref    tail   tail sg13_lv_pmos  w=1600u l=0.3u ng=160  $ matches xmin
+* The pair's fingers come in multiples of eight, so that each device splits
+* into common-centroid segments.
+xmtail  tail   pbf    vdd    vdd  sg13_lv_pmos  w=1408u l=0.5u ng=176  $ 176 units, 1.76 mA
+xmin    foldx  in     tail   tail sg13_lv_pmos  w=5040u l=0.2u ng=504  $ 1008 um2, near the ENC optimum
+xmref   foldm  ref    tail   tail sg13_lv_pmos  w=5040u l=0.2u ng=504  $ matches xmin
 
 * ------------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * ------------------------------------------------------------------------------
-xmsx    foldx  ibf    sx     vss  sg13_lv_nmos  w=640u  l=0.5u ng=160  $ 80 units, 0.76 mA
-xrsx    sx     vss    vss    rppd  w=20u  l=19.2u b=0                  $ 250 ohm, 0.2 V, low noise
-xmsm    foldm  ibf    sm     vss  sg13_lv_nmos  w=640u  l=0.5u ng=160  $ 80 units, 0.76 mA
-xrsm    sm     vss    vss    rppd  w=20u  l=19.2u b=0                  $ 250 ohm, 0.2 V, low noise
-xmcx    x      ncasx  foldx  vss  sg13_lv_nmos  w=240u  l=0.5u ng=24   $ low Vgs, room for the booster output
-xmcm    pm     ncasmf foldm  vss  sg13_lv_nmos  w=240u  l=0.5u ng=24   $ matches xmcx
+xmsx    foldx  ibf    sx     vss  sg13_lv_nmos  w=864u  l=0.5u ng=216  $ 108 units, 1.08 mA
+xrsx    sx     vss    vss    rppd  w=30u  l=19.2u b=0                  $ 167 ohm, 0.18 V, most that x allows
+xmsm    foldm  ibf    sm     vss  sg13_lv_nmos  w=864u  l=0.5u ng=216  $ matches xmsx
+xrsm    sm     vss    vss    rppd  w=30u  l=19.2u b=0                  $ matches xrsx
+xmcx    x      ncasx  foldx  vss  sg13_lv_nmos  w=800u  l=0.3u ng=80   $ 0.2 mA, weak inversion, low Vgs for the booster
+xmcm    pm     ncasmf foldm  vss  sg13_lv_nmos  w=800u  l=0.3u ng=80   $ matches xmcx
 
 * ------------------------------------------------------------------------------
 * Cascode gain boost
 * ------------------------------------------------------------------------------
 * The booster holds foldx on fref, so the node stays quiet in the shaping band
 * and the pair's gate-drain capacitance is not multiplied. Its input noise
-* still reaches the input through the folding-node conductance and the pair's
-* gate-drain capacitance, which is why it runs at 60 uA with wide input
+* still reaches the input through the folding node, hence the wide input
 * devices. The m side feeds the low-impedance mirror input and needs no boost.
-xmatx   atx    pbf    vdd    vdd  sg13_lv_pmos  w=48u   l=0.5u ng=6    $ six units, 60 uA
-xmax1   adx    freff  atx    atx  sg13_lv_pmos  w=60u   l=1u   ng=6    $ wide for gm, 30 uA
-xmax2   ncasx  foldx  atx    atx  sg13_lv_pmos  w=60u   l=1u   ng=6    $ matches xmax1, inverting to ncasx
-xmax3   adx    adx    vss    vss  sg13_lv_nmos  w=3u    l=2u   ng=2    $ mirror load, low gm
-xmax4   ncasx  adx    vss    vss  sg13_lv_nmos  w=3u    l=2u   ng=2    $ matches xmax3
-xccx    ncasx  vss    cap_cmim w=63.2u l=63.2u                         $ 6 pF, boost loop well below the fold pole
+xmatx   atx    pbf    vdd    vdd  sg13_lv_pmos  w=96u   l=0.5u ng=12   $ twelve units, 120 uA
+xmax1   adx    freff  atx    vdd  sg13_lv_pmos  w=180u  l=1u   ng=18   $ weak inversion for gm, body at vdd for Vsg
+xmax2   ncasx  foldx  atx    vdd  sg13_lv_pmos  w=180u  l=1u   ng=18
+xmax3   adx    adx    vss    vss  sg13_lv_nmos  w=7.6u  l=2u   ng=2    $ mirror load, low gm
+xmax4   ncasx  adx    vss    vss  sg13_lv_nmos  w=7.6u  l=2u   ng=2
+xccx    ncasx  vss    cap_cmim w=81.6u l=81.6u                         $ 10 pF, booster unity gain near 15 MHz
 
 * ------------------------------------------------------------------------------
 * PMOS cascode load
 * ------------------------------------------------------------------------------
-xmlm    pcm    pm     vdd    vdd  sg13_lv_pmos  w=200u  l=0.5u ng=20   $ wide, low saturation voltage
-xmlx    pcx    pm     vdd    vdd  sg13_lv_pmos  w=200u  l=0.5u ng=20   $ matches xmlm
-xmkm    pm     pcasf  pcm    vdd  sg13_lv_pmos  w=320u  l=0.5u ng=32   $ ten times xmpcd
-xmkx    x      pcasf  pcx    vdd  sg13_lv_pmos  w=320u  l=0.5u ng=32   $ matches xmkm
+* The x-side mirror device sits at 0.21 V, set by the cascode replica, and its
+* diode partner takes its own Vsg with no cascode. A cascode on the diode side
+* would need the load's Vsg to exceed that drop plus its own saturation
+* voltage, which fails at fast_hot. The current error of the unequal drains is
+* a few uA and only adds input offset.
+xmlm    pm     pm     vdd    vdd  sg13_lv_pmos  w=400u  l=1u   ng=40   $ long, gm a small share of the pair's
+xmlx    pcx    pm     vdd    vdd  sg13_lv_pmos  w=400u  l=1u   ng=40   $ matches xmlm
+xmkx    x      pcasf  pcx    vdd  sg13_lv_pmos  w=400u  l=0.5u ng=40   $ 20 times the replica
 
 * ------------------------------------------------------------------------------
 * Output follower
 * ------------------------------------------------------------------------------
 xmfol   vdd    x      out    vss  sg13_lv_nmos  w=200u  l=0.3u ng=40   $ wide, low Vgs for headroom
-xmfs    out    nf     vss    vss  sg13_lv_nmos  w=60u   l=1u   ng=15   $ 15 times xmnf, 0.15 mA
+xmfs    out    nf     vss    vss  sg13_lv_nmos  w=128u  l=0.5u ng=32   $ 16 times xmnf, 0.16 mA, weak inversion
 
 * ------------------------------------------------------------------------------
 * Compensation and wiring
 * ------------------------------------------------------------------------------
-xccomp   x      vss   cap_cmim w=46.9u l=46.9u                         $ 3.3 pF, dominant pole, range A at 0 pF sets it
+xccomp   x      vss   cap_cmim w=36.5u l=36.5u                         $ 2 pF, dominant pole with the x-node devices
 Cw_x     x      vss   10f                                              $ wire estimate
 Cw_foldx foldx  vss   20f                                              $ wire estimate
 Cw_foldm foldm  vss   20f                                              $ wire estimate

@@ -14,12 +14,9 @@ xrpz1    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ 4 units in
 xrpz2    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpz3    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpz4    in     sa    vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzb1   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ 6 more units, range B
+xrpzb1   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ 3 more units, range B
 xrpzb2   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzb3   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzb4   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzb5   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzb6   in     pzr   vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xspzrn   pzr    rb    sa     vss  sg13_lv_nmos w=6u l=0.13u ng=3    $ range B switch, Ron under 1 % of Rpz
 xspzrp   pzr    ra    sa     vdd  sg13_lv_pmos w=12u l=0.13u ng=6   $ PMOS half, twice the NMOS
 xcpz1    in     sa                cap_cmim w=36.6u l=36.6u          $ 4 units, 8.04 pF, range A
@@ -61,9 +58,6 @@ xrpzc4   refb   sb    vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzcb1  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ copy of xrpzb
 xrpzcb2  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xrpzcb3  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzcb4  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzcb5  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
-xrpzcb6  refb   pzrc  vss         rhigh w=0.5u l=231.5u b=0         $ unit
 xspzrcn  pzrc   rb    sb     vss  sg13_lv_nmos w=6u l=0.13u ng=3    $ copy of xspzr
 xspzrcp  pzrc   ra    sb     vdd  sg13_lv_pmos w=12u l=0.13u ng=6   $ PMOS half, twice the NMOS
 xcpzc1   sb     vss               cap_cmim w=36.6u l=36.6u          $ copy of xcpz
