@@ -1,16 +1,20 @@
-Slow settling of the CSA behind a slow booster
-==============================================
+CSA booster speed against the CSA loop
+======================================
 
-Seen in linearity_a and pulse_a at tt after the input pair was widened.
-Sensitivity fell from 9.80 to 9.22 mV/fC and peaking rose from 157.5 to
-163.3 ns. The CSA output step crept up for about 100 ns after the edge.
+Seen twice while resizing the CSA core, once in each direction.
 
-Cause: with 6 pF on the booster output, the booster's unity gain (its gm over
-that node) was near 8 MHz, and the gain-boost doublet sat close to the range-A
-loop crossover with the 18.5 pF detector (8 MHz). The slow doublet settling
-lost part of the charge within the shaping time.
+With 6 pF on the booster output and 40/1.4 um booster inputs, the booster's
+gm over its load was near 8 MHz, close to the range-A loop crossover with the
+18.5 pF detector. The gain-boost doublet settled slowly, the CSA step crept up
+for about 100 ns, and linearity_a at tt gave 9.22 mV/fC against 9.80 mV/fC
+before the resize, with peaking at 163.3 ns. A 2 pF capacitor gave 9.67 mV/fC
+and 157.3 ns.
 
-Fix: the booster output capacitor is 2 pF, which puts the booster's gm over
-its load near 22 MHz, between the range-A crossover and the folding-node pole,
-and the dominant-pole capacitor on x is 2 pF with 12 pF more in range B.
-Range A at tt then gave 9.67 mV/fC and 157.3 ns.
+After the booster inputs were widened to 180 um in weak inversion (for less
+noise), its gm tripled and the 2 pF capacitor put the doublet near the range-B
+crossover at 0 pF. loop_csa then gave 46.5 to 48.1 degrees in range B at
+0 pF, and peaking_a at fast_hot fell to 127.7 ns.
+
+Fix: 10 pF on the booster output. Range B at 0 pF gave 59.7, 60.9 and
+60.3 degrees at slow_cold, tt and fast_hot, and linearity_a at tt
+9.82 mV/fC.
