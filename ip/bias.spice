@@ -52,7 +52,7 @@ Cw_vcm  vcm    vss    10f                                           $ wire estim
 * the follower sink its margin at -20 C. For positive charge x idles a fixed
 * drop below vdd, under the PMOS cascode load, and falls from there.
 xmtn    tapn   pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
-xrtapn  tapn   tapd   vss    rppd  w=1u  l=269u b=0                 $ 70 kohm, 0.35 V
+xrtapn  tapn   tapd   vss    rppd  w=1u  l=285u b=0                 $ 74 kohm, 0.37 V
 xmtd    tapd   tapd   vss    vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ matches xmrep, so vref is the drop of xrtapn
 xmthp   tapm   pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
 xmthd   tapm   tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2

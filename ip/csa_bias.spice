@@ -17,7 +17,7 @@ xmpb    pb     pb     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ PMOS un
 xmbc    pcas   ib     sb2    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
 xrb2    sb2    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm, 0.18 V
 xmpcd   pcas   pcas   sp3    vdd  sg13_lv_pmos  w=20u   l=0.5u ng=2    $ load cascode replica, 10 uA
-xrp3    vdd    sp3    vss    rppd  w=1u   l=81u  b=0                   $ 21 kohm, 0.21 V across the load mirror
+xrp3    vdd    sp3    vss    rppd  w=1u   l=90.4u b=0                  $ 23.5 kohm, 0.235 V across the load mirror
 xmpf    nf     pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
 xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ follower sink reference
 

@@ -11,7 +11,7 @@ follower's Vgs rises to 0.38 V there, so the CSA output and vref sank to
 0.11 V. At 85 C the same tap would have to rise faster than the bias current
 to keep the NMOS cascode above the folding node.
 
-Fix: vref itself is the unit current through 70 kohm (the tap adds a copy of
+Fix: vref itself is the unit current through 74 kohm (the tap adds a copy of
 the replica follower's Vgs), so x idles one follower Vgs above a fixed
 current-times-rppd level. The follower's Vgs supplies the extra height at
 -20 C and gives way at 85 C. The follower sink is now 0.5 um long and in weak

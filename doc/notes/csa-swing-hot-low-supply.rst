@@ -1,0 +1,17 @@
+CSA swing at ff, 1.14 V and 85 C
+================================
+
+Seen in linearity_a at the crossing ff, 1.14 V, 85 C after the core resize:
+1.15 % nonlinearity against 0.48 % for the first build. Every core device
+still keeps more than 50 mV above saturation at idle there.
+
+Cause: the bias current of the beta multiplier is 1.41 times its tt value at
+fast_hot (14.3 uA against 10.1 uA in the startup bench), so every drop made
+of a bias current through rppd grows by about 1.28 times. The load mirror
+then takes 0.29 V and the folding node sits near 0.44 V, and with the two
+cascodes' saturation voltages only about 0.13 V of the 0.22 V range-A step
+fits on x at 1.14 V. At 1.32 V (fast_hot) the same step fits.
+
+Fix: none yet. The drops would have to follow the devices' saturation
+voltages rather than the bias current, which is a change of the bias cell's
+core and of the CSA replicas. The case stays listed as open.
