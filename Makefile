@@ -33,7 +33,7 @@ build/gds/%.gds: layout/%.py
 # bench about eight times, so the sign-off simulates it with parallel fingers merged.
 extract: $(VENV)/.installed gds
 	signoff extract signoff/csa_core.toml csa_core -D merged=
-	$(PYTHON) tools/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core.merged.spice
+	$(PYTHON) tools/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core.merged.spice --schematic ip/csa_core.spice
 
 layout-plot: $(GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_csa_core.py

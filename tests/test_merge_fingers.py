@@ -17,7 +17,7 @@ def devices(text):
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].startswith("X") and words[5].startswith("sg13_"):
+        if words and words[0][0] in "Xx" and words[5].startswith("sg13_"):
             found[words[0]] = (words[1:5], dict(word.split("=") for word in words[6:]))
     return found
 
@@ -81,3 +81,32 @@ def test_missing_or_empty_netlist_fails(tmp_path):
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 2
     (tmp_path / "empty.spice").write_text("* nothing\n")
     assert merge_fingers.main([str(tmp_path / "empty.spice"), str(tmp_path / "out.spice")]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Schematic names
+# ------------------------------------------------------------------------------
+
+SCHEMATIC = Path(__file__).parent / "cases" / "pair_schematic.spice"
+
+
+def test_merged_devices_take_the_schematic_names():
+    names = merge_fingers.schematic_names(SCHEMATIC.read_text())
+    merged = devices(merge_fingers.merge(CASE.read_text(), names)[0])
+    assert sorted(merged) == ["xmin", "xmlong", "xmref"]
+    assert merged["xmin"][0] == ["tail", "in", "da", "tail"]
+    assert merged["xmlong"][1]["l"] == "0.4u"
+
+
+def test_name_held_by_two_schematic_devices_is_not_used():
+    text = SCHEMATIC.read_text().replace("xmlong  db  ref  tail tail sg13_lv_pmos w=10u l=0.4u",
+                                         "xmtwin  tail ref db   tail sg13_lv_pmos w=10u l=0.2u")
+    names = merge_fingers.schematic_names(text)
+    merged = devices(merge_fingers.merge(CASE.read_text(), names)[0])
+    assert "xmref" not in merged and "xmtwin" not in merged
+    assert "X2" in merged
+
+
+def test_schematic_with_no_device_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.schematic_names("* nothing\n.subckt pair a b\n.ends pair\n")

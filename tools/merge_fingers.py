@@ -11,6 +11,11 @@ become one instance with w, the junction areas and the perimeters summed and
 ng the number of fingers. A device whose four terminals are one net (a tied
 dummy) is dropped, because each of its junctions is shorted. Every other line,
 the wiring capacitors included, is kept as it is.
+
+With --schematic, a merged device takes the name of the schematic device with
+the same model, gate, body, length and source and drain nets, so that testbenches
+can probe its operating point by the schematic's name. A device with no such
+match, or with more than one, keeps Magic's name.
 """
 
 import argparse
@@ -51,7 +56,30 @@ def parse_mos(words):
     return name, drain, gate, source, body, model, parameters
 
 
-def merge(text):
+def device_key(model, drain, gate, source, body, length):
+    low, high = sorted((drain, source))
+    return (model, gate, body, round(length * 1e9), low, high)
+
+
+def schematic_names(text):
+    """Schematic MOS names by device key; a key held by two devices is left out."""
+    names, seen = {}, set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS_MODELS:
+            name, drain, gate, source, body, model, parameters = parse_mos(words)
+            key = device_key(model, drain, gate, source, body, value(parameters["l"]))
+            if key in seen:
+                names.pop(key, None)
+            else:
+                names[key] = name
+            seen.add(key)
+    if not seen:
+        raise MergeError("no MOS device in the schematic")
+    return names
+
+
+def merge(text, names=None):
     """The netlist with its parallel fingers merged, and the counts before and after."""
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
@@ -66,10 +94,9 @@ def merge(text):
             fingers += 1
             if drain == gate == source == body:
                 continue
-            low, high = sorted((drain, source))
-            key = (model, gate, body, value(parameters["l"]), low, high)
+            key = device_key(model, drain, gate, source, body, value(parameters["l"]))
             if key not in groups:
-                groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
+                groups[key] = {"name": (names or {}).get(key, name), "drain": drain, "source": source, "count": 0,
                                "parameters": parameters, "sums": dict.fromkeys(SUMMED, 0.0)}
                 kept.append(key)
             group = groups[key]
@@ -106,9 +133,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("--schematic", help="netlist whose device names the merged devices take")
     arguments = parser.parse_args(argv)
     try:
-        text, fingers, devices = merge(Path(arguments.source).read_text())
+        names = schematic_names(Path(arguments.schematic).read_text()) if arguments.schematic else None
+        text, fingers, devices = merge(Path(arguments.source).read_text(), names)
     except (OSError, MergeError, ValueError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 2
