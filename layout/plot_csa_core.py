@@ -11,8 +11,8 @@ import pya
 LAYOUT     = "build/gds/csa_core.gds"
 IMAGE      = "doc/plots/csa_core_layout.png"
 PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-WIDTH      = 900
-HEIGHT     = 1200
+WIDTH      = 1000
+HEIGHT     = 1080
 
 # Hidden layers
 # The PCells' text and heat layers cover the devices with names.
