@@ -13,22 +13,35 @@ below it.
 The devices are placed in rows from the bottom up. Each MOS device is split
 into unit PCells of a few fingers, and the units of matched devices are
 interleaved in the order given by the row's pattern. The rows are listed
-below.
+below with the fingers of one unit.
 
-======== ================================ ======================= ========
-Row      Devices                          Pattern                 Well
-======== ================================ ======================= ========
-caps     xccx, xccomp                     side by side            none
-degen    xrsx, xrsm                       side by side            none
-sink     xmsx, xmsm (two rows)            ABBA over BAAB          none
-cascode  xmcx, xmcm                       ABBA                    none
-output   xmfol, xmfs, xmax3, xmax4        in sequence, ABBA       none
-pair     xmin, xmref (four rows)          ABBA over BAAB, twice   tail
-tail     xmtail, xmatx                    in sequence             vdd
-boost    xmax1, xmax2                     ABBA                    atx
-load     xmlm, xmlx                       ABBA                    vdd
-cascode  xmkm, xmkx                       ABBA                    vdd
-======== ================================ ======================= ========
+======== ================================ ======== ======================= ====
+Row      Devices                          Unit     Pattern                 Well
+======== ================================ ======== ======================= ====
+caps     xccx1, xccomp, xccx2             1        side by side            none
+degen    xrsx, xrsm                       1        side by side            none
+sink     xmsx, xmsm (two rows)            3        ABBA over BAAB          none
+cascode  xmcx, xmcm                       4        ABBA                    none
+         xmfol, xmfs                      4        in sequence             none
+         xmax3, xmax4                     1        ABBA                    none
+pair     xmin, xmref (six rows)           6        ABBA over BAAB, thrice  tail
+tail     xmtail                           5        in sequence             vdd
+boost    xmatx                            3        in sequence             vdd
+         xmax1, xmax2                     3        ABBA                    vdd
+load     xmlm, xmlx                       4        ABBA                    vdd
+         xmkx                             4        in sequence             vdd
+======== ================================ ======== ======================= ====
+
+The input pair has 504 fingers a device. With ABBA over BAAB every row needs
+an even number of units of each device, which four or eight rows never give,
+so the pair fills six rows of 14 units of each device. Each sink has 222
+fingers, which split over two rows only into an odd number of units (37 units
+of 3 fingers a row). Each sink row is therefore ABBA repeated 18 times and
+closed by AB, and the row above is BAAB repeated and closed by BA. The two
+closing pairs mirror each other, so both sinks have exactly the same centroid,
+at the middle of the rows, and the same number of units in each row. Three
+rows would have given an odd sum of unit positions, which no split into two
+equal centroids can reach.
 
 Every MOS row has a dummy unit at each end, whose gate, source and drain are
 all tied to the row's dummy net, so LVS drops it as a shorted device. Well
@@ -59,13 +72,13 @@ must equal the schematic's. The row table (ROWS) gives each row its well net, du
 segments. A segment names its devices by letter in a pattern and the fingers
 of one unit PCell. A device's units are shared evenly among the rows that
 name it, so the script stops with a message when a finger count does not
-split into units, or the units do not split evenly over the rows. With ABBA
-over BAAB, a device needs an even number of units in each row. An input pair
-of 400 fingers at 2 fingers a unit fits four rows.
+split into units, or the units do not split evenly over the rows. A pattern
+that runs out of units of one device part way places the rest in order, which
+gives the closing AB of the sink rows.
 
 A MIM device may not exceed 5625 um2 (MIM.g), about 8.4 pF. A larger
-capacitor must be split into parallel cap_cmim instances in the schematic,
-and the script refuses a single one.
+capacitor must be split into parallel cap_cmim instances in the schematic
+(xccx1 and xccx2 of 57.7 um by 57.7 um), and the script refuses a single one.
 
 The planted layout fault (tests/faults/pair_well_net.patch) holds one line of
 the row table as context, so it must be made again when that line changes.
@@ -73,42 +86,67 @@ the row table as context, so it must be made again when that line changes.
 4 Results
 ---------
 
-The results below come from ``signoff run signoff/csa_core.toml -j 1`` at
-commit 6bfe12d, which ended SIGNOFF PASS in 17 min 54 s on one core (an
-earlier run at f938de0 gave the same figures). They hold for the sizes of the
-schematic in that commit.
+The results below come from ``signoff run signoff/csa_core.toml -j 2``, which
+ended SIGNOFF PASS in 1 min 0 s. The cell was extracted first with ``make
+extract``, whose merge step gave 2131 fingers as 17 devices (113 of the
+fingers are dummies). They hold for the sizes of the schematic at 0b47277.
 
 ============================== =============================================
 Check                          Result
 ============================== =============================================
 DRC, the PDK's KLayout decks   0 errors
-LVS, Magic and netgen          match
-Extraction                     capacitance only, 2688 fF of wiring in all
-Area                           86371 um2 (249.9 um by 345.7 um)
+LVS, Magic and netgen          match, 22 devices and 12 ports
+Extraction                     capacitance only, 5101 fF of wiring in all
+Area                           115671 um2 (328.3 um by 352.4 um)
 Planted well-net fault         caught by LVS
 ============================== =============================================
 
-The CSA loop phase margin was measured by loop_csa on the extracted core,
-with bias, csa_bias and shaper1 from their schematics. It is given below in
-degrees for range A (0) and range B (1).
+The CSA loop phase margin was measured by loop_csa in that run on the
+extracted core with its fingers merged, with bias, csa_bias and shaper1 from
+their schematics. It is given below in degrees for range A (0) and range B
+(1). The limit is 55 degrees.
 
 =========== ============= ============= ============== ==============
 Corner      0 pF, A       0 pF, B       40 pF, A       40 pF, B
 =========== ============= ============= ============== ==============
-tt          67.8          63.3          91.0           84.4
-slow_cold   66.2          61.8          89.7           82.6
-fast_hot    68.9          63.2          91.6           85.5
+tt          66.6          60.0          93.1           82.3
+slow_cold   61.6          59.4          90.6           80.7
+fast_hot    73.5          60.6          94.7           84.3
 =========== ============= ============= ============== ==============
 
-The schematic of the same commit, without wire estimates, gave 69.8, 66.2,
-91.5 and 84.9 degrees at tt (``signoff sim signoff/csa_core.toml loop_csa
---corner tt --schematic``), so the drawn wiring costs about 2 to 3 degrees at
-0 pF.
+The schematic, without wire estimates, gave 80.5, 65.9, 94.8 and 82.4 degrees
+at tt (``signoff sim signoff/csa_core.toml loop_csa --corner tt --schematic
+-j 1``), so the drawn wiring costs 14 degrees in range A and 6 degrees in
+range B at 0 pF. The largest wiring loads are on tail (1.9 pF), foldx
+(1.3 pF) and foldm (1.1 pF), which carry the drains and sources of the six
+pair rows and the sink and cascode rows. Less wiring on the folding nodes is
+the first place to look if the margin must grow.
 
 Magic writes the body of each rppd resistor as a net of its own, with about
-36 fF to vss, so that capacitance is not on sx or sm in the extraction.
+55 fF to vss, so that capacitance is not on sx or sm in the extraction.
 
-A trial copy of the script at sizes near the final core (input pair of 5000 um
-at L 0.2 um and 400 fingers a device in four rows, tail of 1440 um, sinks of
-960 um, one MIM of 75 um by 75 um) gave 0 DRC errors and an LVS match in 47 s
-against a schematic edited to the same sizes. The trial was not simulated.
+5 Channel figures
+-----------------
+
+The figures below come from ``signoff sim signoff/channel.toml loop_csa enc_a
+enc_b pulse_a --corner tt -j 2`` on the extracted core with its fingers
+merged and the other blocks from their schematics. The command took
+6 min 13 s of wall time and 12 min 5 s of CPU time.
+
+============================== ============ ============ ============
+Figure                         27 C         85 C         Limit
+============================== ============ ============ ============
+ENC, range A                   848 e        935 e        at most 800 e
+ENC, range B                   1403 e       1575 e       at most 1300 e
+Peaking time, range A          151.8 ns                  128 to 192 ns
+Undershoot, range A            0.62 %                    at most 2 %
+Loop phase margin, worst       60.0 deg                  at least 55 deg
+============================== ============ ============ ============
+
+The ENC rows are still missed and stay in the pending list.
+
+The same benches on the schematic of csa_core (``signoff sim
+signoff/channel.toml enc_a enc_b --corner tt --schematic -j 2``) gave 909 e and
+999 e in range A and 1443 e and 1620 e in range B, at 27 C and 85 C. The
+extracted core is lower mainly in its own share (731 e against 798 e in range
+A at 27 C). The cause of that difference was not looked into.
