@@ -38,10 +38,11 @@ so the pair fills six rows of 14 units of each device. Each sink has 222
 fingers, which split over two rows only into an odd number of units (37 units
 of 3 fingers a row). Each sink row is therefore ABBA repeated 18 times and
 closed by AB, and the row above is BAAB repeated and closed by BA. The two
-closing pairs mirror each other, so both sinks have exactly the same centroid,
-at the middle of the rows, and the same number of units in each row. Three
-rows would have given an odd sum of unit positions, which no split into two
-equal centroids can reach.
+closing pairs mirror each other, and the taps fall at the same places in both
+rows, so both sinks have exactly the same centroid near the middle of the rows
+and the same number of units in each row. Three rows of 2-finger units would
+give 74 unit positions a row with an odd sum, so the two sinks could not share
+one centroid.
 
 Every MOS row has a dummy unit at each end, whose gate, source and drain are
 all tied to the row's dummy net, so LVS drops it as a shorted device. Well
