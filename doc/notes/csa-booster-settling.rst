@@ -17,4 +17,6 @@ crossover at 0 pF. loop_csa then gave 46.5 to 48.1 degrees in range B at
 
 Fix: 10 pF on the booster output. Range B at 0 pF gave 59.7, 60.9 and
 60.3 degrees at slow_cold, tt and fast_hot, and linearity_a at tt
-9.82 mV/fC.
+9.82 mV/fC. With the cascode branches later raised from 0.14 to 0.2 mA the
+same loop gave 62.3, 64.7 and 65.6 degrees, and linearity_a at tt
+9.71 mV/fC.

@@ -63,3 +63,119 @@ The input pair of the CSA is the largest single source in both ranges. At
 fast_hot, so the next attempt has to raise the pair's current within the 4 mW
 power row (3.35 mW at tt now) or trade its area for less 1/f noise, and then
 lower the gm of the CSA loads and sinks and of the shaper loads.
+
+Attempt 5
+---------
+
+The CSA core resized for the ENC floor: input pair of 5040/0.2 um a device
+(504 fingers) on a 1.76 mA tail, folding sinks of 1.08 mA with 0.18 V of rppd
+degeneration, 0.2 mA in each cascode branch, the load mirror 400/1 um at
+0.21 V, the reference filter at 5.25 Mohm and 96 pF, and range-B Rf at
+0.86 Mohm with Rpz of seven units. The booster had 60 uA and 40/1.4 um input
+devices in moderate inversion, so that their Vsg cleared the cascode's Vgs.
+Run on the schematic with::
+
+    signoff sim signoff/channel.toml enc_a enc_b --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/enc_all
+
+The results in e are given below, with the block shares printed by the ENC
+post script at the worst corner of each row.
+
+=========================  ======  ======  ======  ======  ======  ======
+Row                        tt 27   tt 85   sc 27   sc 85   fh 27   fh 85
+=========================  ======  ======  ======  ======  ======  ======
+enc_a                      1032    1144    992     1096    1083    1207
+enc_b                      1519    1719    1521    1712    2240    1730
+=========================  ======  ======  ======  ======  ======  ======
+
+The enc_b figure at fast_hot and 27 C comes from a failed operating point that
+ngspice replaced by a transient one (its log shows gmin and source stepping
+failing, and the gain check reads 6 %), so it is not a measurement of the
+circuit.
+
+Shares of enc_a at fast_hot and 85 C: csa_core 1095, detector resistance 402,
+shaper1 187, csa_feedback 163, csa_bias 135, biquad 125, driver 69, reference
+filter 31, bias 25. Shares of enc_b at fast_hot and 85 C: csa_core 1321,
+detector resistance 601, shaper1 554, csa_feedback 448, biquad 414, csa_bias
+305, driver 280, bias 196, reference filter 92.
+
+Inside csa_core, the device spectra of the same noise1 plot were summed by
+group with a script that is not kept in the project (it reads
+noise_devices.raw with the reader of tools/channel_figures.py). At fast_hot
+and 85 C, in e:
+
+==========  =======  =======
+Group       enc_a    enc_b
+==========  =======  =======
+pair        674      1018
+booster     798      697
+sinks       238      335
+loads       220      309
+tail        50       108
+cascodes    44       46
+==========  =======  =======
+
+The booster was the largest source in range A. Its input noise sets the
+folding node, and the 5040 um pair couples that node to the CSA input through
+its gate-drain capacitance, three times that of the first pair, and through
+its output conductance at L = 0.2 um.
+
+Attempt 6
+---------
+
+Attempt 5 with a quieter booster and the cascode branches brought up to
+0.2 mA. The booster has 120 uA, 180/1.5 um input devices in weak inversion
+with their body on vdd (the body effect gives them the Vsg that clears the
+cascode's Vgs), 7.6/2 um mirror loads and 10 pF on its output. The tail is
+1.72 mA, the sinks 1.06 mA with 0.18 V of degeneration (162 ohm), and the load
+mirror sits at 0.235 V. Run on the schematic with::
+
+    signoff sim signoff/channel.toml enc_a enc_b --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/enc_final3
+
+The results in e are given below. Every operating point converged.
+
+=========================  ======  ======  ======  ======  ======  ======
+Row                        tt 27   tt 85   sc 27   sc 85   fh 27   fh 85
+=========================  ======  ======  ======  ======  ======  ======
+enc_a                      903     994     875     963     939     1033
+enc_b                      1457    1637    1464    1638    1465    1645
+=========================  ======  ======  ======  ======  ======  ======
+
+The block shares printed by the ENC post script at 85 C, in e, are given
+below.
+
+================  ======  ======  ======  ======  ======  ======
+Block             A tt    A sc    A fh    B tt    B sc    B fh
+================  ======  ======  ======  ======  ======  ======
+csa_core          871     845     902     1212    1194    1220
+detector          370     338     406     541     488     602
+shaper1           191     197     185     582     616     554
+csa_feedback      158     157     163     433     430     448
+biquad            133     142     123     454     498     414
+csa_bias          110     115     112     267     285     255
+driver            72      75      68      299     320     280
+bias              26      30      23      169     166     188
+reference filter  27      24      31      82      74      92
+================  ======  ======  ======  ======  ======  ======
+
+The groups inside csa_core at 85 C, summed as in attempt 5, in e:
+
+==========  ======  ======  ======  ======  ======  ======
+Group       A tt    A sc    A fh    B tt    B sc    B fh
+==========  ======  ======  ======  ======  ======  ======
+pair        668     652     685     1021    1009    1029
+booster     427     398     463     405     386     413
+loads       261     260     255     367     365     358
+sinks       248     246     249     347     343     349
+tail        19      17      25      74      71      78
+cascodes    34      30      39      39      36      41
+==========  ======  ======  ======  ======  ======  ======
+
+Against attempt 4, range A at fast_hot and 85 C fell from 1084 e to 1033 e and
+range B from 1863 e (slow_cold, 85 C) to 1645 e (fast_hot, 85 C). The pair
+(685 e), the detector resistance (406 e) and csa_feedback (163 e) alone come
+to 813 e in range A, so the row stays out of reach within the power row, as
+the floor predicted. The booster is still 463 e against about 150 e
+budgeted, because its noise reaches the input through the pair's gate-drain
+capacitance. The loads and sinks are near 250 e each. In range B the later
+stages (shaper1, biquad and driver) and the CSA bias lines add about 900 e in
+quadrature.
