@@ -2,8 +2,11 @@ CSA swing at ff, 1.14 V and 85 C
 ================================
 
 Seen in linearity_a at the crossing ff, 1.14 V, 85 C after the core resize:
-1.15 % nonlinearity against 0.48 % for the first build. Every core device
-still keeps more than 50 mV above saturation at idle there.
+1.15 % nonlinearity with 0.14 mA in each cascode branch and 1.42 % with the
+final 0.2 mA, against 0.48 % for the first build. Every core device still
+keeps more than 50 mV above saturation at idle there. The pile-up bench at
+fast_hot gives 2.1 % for the same reason in range B, where x falls onto the
+NMOS cascode's floor.
 
 Cause: the bias current of the beta multiplier is 1.41 times its tt value at
 fast_hot (14.3 uA against 10.1 uA in the startup bench), so every drop made
