@@ -35,7 +35,7 @@ xmax1   adx    freff  atx    vdd  sg13_lv_pmos  w=180u  l=1.5u ng=18   $ weak in
 xmax2   ncasx  foldx  atx    vdd  sg13_lv_pmos  w=180u  l=1.5u ng=18
 xmax3   adx    adx    vss    vss  sg13_lv_nmos  w=7.6u  l=2u   ng=2    $ mirror load, low gm
 xmax4   ncasx  adx    vss    vss  sg13_lv_nmos  w=7.6u  l=2u   ng=2
-xccx    ncasx  vss    cap_cmim w=81.6u l=81.6u                         $ 10 pF, booster unity gain near 15 MHz
+xccx    ncasx  vss    cap_cmim w=81.6u l=81.6u                         $ 10 pF, booster gm over this node near 13 MHz
 
 * ------------------------------------------------------------------------------
 * PMOS cascode load
