@@ -72,7 +72,7 @@ Cw_gate gate   vss    5f                                            $ wire estim
 * value and the capacitor to 0.9 (2.5e-14 there). It settles in about 3 ms, so
 * every testbench starts from the operating point. The gate leakage of the
 * wide CSA input pair flows through the resistor, which is therefore kept to
-* 5.25 Mohm, so vref rises by about 15 mV at fast_hot.
+* 5.25 Mohm, so vref rises by about 11 mV at fast_hot.
 xrf1    vraw   rf1    vss    rhigh w=0.5u l=926u  b=0               $ four units, 3 Mohm
 xrf2    rf1    vref   vss    rhigh w=0.5u l=694.5u b=0              $ three units, 5.25 Mohm in all
 xcf1    vref   vss    cap_cmim w=73u l=73u                          $ 8 pF, 96 pF in all
