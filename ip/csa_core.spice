@@ -36,7 +36,7 @@ xmax2   ncasx  foldx  atx    vdd  sg13_lv_pmos  w=180u  l=1.5u ng=18
 xmax3   adx    adx    vss    vss  sg13_lv_nmos  w=7.6u  l=2u   ng=2    $ mirror load, low gm
 xmax4   ncasx  adx    vss    vss  sg13_lv_nmos  w=7.6u  l=2u   ng=2
 * One MIM may not exceed 5625 um2, so the 10 pF is two units.
-xccx1   ncasx  vss    cap_cmim w=57.7u l=57.7u                         $ 5 pF, booster unity gain near 15 MHz with xccx2
+xccx1   ncasx  vss    cap_cmim w=57.7u l=57.7u                         $ 5 pF, booster gm over this node near 13 MHz with xccx2
 xccx2   ncasx  vss    cap_cmim w=57.7u l=57.7u                         $ matches xccx1
 
 * ------------------------------------------------------------------------------
