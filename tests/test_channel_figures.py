@@ -172,12 +172,34 @@ def noise_rows(core, biquad, detector, total_scale=1.0):
 @pytest.mark.parametrize("core, biquad", [(3e-7, 1e-7), (1e-7, 3e-7)])
 def test_breakdown_shares(tmp_path, core, biquad):
     write_raw(tmp_path / "spec.raw", NAMES, noise_rows(core, biquad, 2e-7))
-    shares, total = channel_figures.noise_shares(*channel_figures.read_ascii_raw(tmp_path / "spec.raw"))
+    shares, total, core_groups = channel_figures.noise_shares(*channel_figures.read_ascii_raw(tmp_path / "spec.raw"))
     band = 1e8 - 1e3
+    assert core_groups["pair"] == pytest.approx(core**2 * band, rel=1e-6)
+    assert core_groups["booster"] == 0.0
     assert shares["csa_core"] == pytest.approx(core**2 * band, rel=1e-6)
     assert shares["biquad"] == pytest.approx(biquad**2 * band, rel=1e-6)
     assert shares["detector"] == pytest.approx(4e-14 * band, rel=1e-6)
     assert sum(shares.values()) == pytest.approx(total, rel=1e-6)
+
+
+CORE_NAMES = ["frequency", "onoise_n.xchannel.xcsa.xcore.xmin.nsg13_lv_pmos",
+              "onoise_n.xchannel.xcsa.xcore.xmax2.nsg13_lv_pmos", "onoise_r.xchannel.xcsa.xcore.xrsx.nr1",
+              "onoise_n.xchannel.xcsa.xcore.x17.nsg13_lv_nmos", "onoise_spectrum"]
+
+
+@pytest.mark.parametrize("pair, booster", [(3e-7, 1e-7), (1e-7, 3e-7)])
+def test_core_groups_by_schematic_name(tmp_path, pair, booster):
+    frequency = np.logspace(3, 8, 51)
+    sink, unnamed = 2e-7, 0.5e-7
+    total = np.sqrt(pair**2 + booster**2 + sink**2 + unnamed**2)
+    write_raw(tmp_path / "spec.raw", CORE_NAMES, [[f, pair, booster, sink, unnamed, total] for f in frequency])
+    shares, _, core_groups = channel_figures.noise_shares(*channel_figures.read_ascii_raw(tmp_path / "spec.raw"))
+    band = 1e8 - 1e3
+    assert core_groups["pair"] == pytest.approx(pair**2 * band, rel=1e-6)
+    assert core_groups["booster"] == pytest.approx(booster**2 * band, rel=1e-6)
+    assert core_groups["sinks"] == pytest.approx(sink**2 * band, rel=1e-6)
+    assert core_groups["other"] == pytest.approx(unnamed**2 * band, rel=1e-6)
+    assert sum(core_groups.values()) == pytest.approx(shares["csa_core"], rel=1e-9)
 
 
 def test_breakdown_in_electrons(tmp_path, capsys):

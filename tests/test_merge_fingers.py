@@ -110,3 +110,11 @@ def test_name_held_by_two_schematic_devices_is_not_used():
 def test_schematic_with_no_device_fails():
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.schematic_names("* nothing\n.subckt pair a b\n.ends pair\n")
+
+
+def test_resistor_takes_the_schematic_name():
+    names = merge_fingers.schematic_names(SCHEMATIC.read_text())
+    text = merge_fingers.merge(CASE.read_text(), names)[0]
+    assert "xrload da vss vss rppd l=19.2u w=20u b=0" in text
+    other = SCHEMATIC.read_text().replace("w=20u l=19.2u", "w=10u l=19.2u")
+    assert "X6 da vss vss rppd" in merge_fingers.merge(CASE.read_text(), merge_fingers.schematic_names(other))[0]

@@ -221,6 +221,19 @@ BLOCKS = (
 )
 
 
+# Device groups inside csa_core, by schematic name (the merged extraction keeps it)
+CORE = "xchannel.xcsa.xcore."
+CORE_GROUPS = (
+    ("pair", re.compile(r"^xm(in|ref)\.")),
+    ("tail", re.compile(r"^xmtail\.")),
+    ("sinks", re.compile(r"^x(ms[xm]|rs[xm])\.")),
+    ("cascodes", re.compile(r"^xm(c[xm]|k[xm])\.")),
+    ("booster", re.compile(r"^xm(atx|ax\d)\.")),
+    ("loads", re.compile(r"^xml[xm]\.")),
+    ("follower", re.compile(r"^xmf(ol|s)\.")),
+)
+
+
 def read_ascii_raw(path):
     """Names and values of an ngspice ASCII raw file with one real plot."""
     try:
@@ -245,19 +258,24 @@ def noise_shares(names, values):
     if np.any(np.diff(frequency) <= 0):
         raise enc.MeasureError("frequency does not increase in the raw file")
     shares = dict.fromkeys([name for name, _ in BLOCKS] + ["other"], 0.0)
+    core = dict.fromkeys([name for name, _ in CORE_GROUPS] + ["other"], 0.0)
     for index, name in enumerate(names):
         if not name.startswith("onoise_") or name == "onoise_spectrum" or PART.search(name):
             continue
         device = re.sub(r"^onoise_([nr]\.)?", "", name)
         block = next((block for block, pattern in BLOCKS if pattern.match(device)), "other")
-        shares[block] += float(np.trapezoid(values[:, index] ** 2, frequency))
+        power = float(np.trapezoid(values[:, index] ** 2, frequency))
+        shares[block] += power
+        if block == "csa_core":
+            inner = device[len(CORE):]
+            core[next((group for group, pattern in CORE_GROUPS if pattern.match(inner)), "other")] += power
     total = float(np.trapezoid(values[:, names.index("onoise_spectrum")] ** 2, frequency))
-    return shares, total
+    return shares, total, core
 
 
 def run_breakdown(arguments):
     names, values = read_ascii_raw(arguments.raw)
-    shares, total = noise_shares(names, values)
+    shares, total, core = noise_shares(names, values)
     time, value = enc.read_pulse(arguments.pulse)
     shape = enc.measure_pulse(time, value, arguments.t0, arguments.sign)
     volts_per_electron = shape["peak"] / (abs(arguments.charge) / enc.ELECTRON_CHARGE)
@@ -265,6 +283,8 @@ def run_breakdown(arguments):
         raise enc.MeasureError(f"the device spectra add up to {sum(shares.values()) / total:.3f} of the total")
     for block, power in shares.items():
         print(f"enc_{block}_e = {np.sqrt(power) / volts_per_electron:.6g}")
+    for group, power in core.items():
+        print(f"enc_core_{group}_e = {np.sqrt(power) / volts_per_electron:.6g}")
 
 
 # ------------------------------------------------------------------------------

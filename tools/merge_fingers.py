@@ -13,9 +13,10 @@ dummy) is dropped, because each of its junctions is shorted. Every other line,
 the wiring capacitors included, is kept as it is.
 
 With --schematic, a merged device takes the name of the schematic device with
-the same model, gate, body, length and source and drain nets, so that testbenches
-can probe its operating point by the schematic's name. A device with no such
-match, or with more than one, keeps Magic's name.
+the same model, gate, body, length and source and drain nets, and a kit
+resistor the name of the one with the same ends, model and size, so that
+testbenches and the noise breakdown find them by the schematic's names. A
+device with no such match, or with more than one, keeps Magic's name.
 """
 
 import argparse
@@ -25,6 +26,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
@@ -61,14 +63,29 @@ def device_key(model, drain, gate, source, body, length):
     return (model, gate, body, round(length * 1e9), low, high)
 
 
+def resistor_key(words):
+    """Key of a kit resistor line (name, two ends, substrate, model, w and l), or None."""
+    if len(words) < 5 or words[0][0] not in "Xx" or words[4] not in RESISTOR_MODELS:
+        return None
+    parameters = dict(word.partition("=")[::2] for word in words[5:])
+    if "w" not in parameters or "l" not in parameters:
+        raise MergeError(f"{words[0]}: no w or l")
+    ends = tuple(sorted(words[1:3]))
+    return (words[4], ends, words[3], round(value(parameters["w"]) * 1e9), round(value(parameters["l"]) * 1e9))
+
+
 def schematic_names(text):
-    """Schematic MOS names by device key; a key held by two devices is left out."""
+    """Schematic MOS and resistor names by device key; a key held by two devices is left out."""
     names, seen = {}, set()
     for line in text.splitlines():
         words = line.split("$")[0].split()
+        key = None
         if len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS_MODELS:
             name, drain, gate, source, body, model, parameters = parse_mos(words)
             key = device_key(model, drain, gate, source, body, value(parameters["l"]))
+        elif resistor_key(words):
+            name, key = words[0], resistor_key(words)
+        if key:
             if key in seen:
                 names.pop(key, None)
             else:
@@ -107,6 +124,8 @@ def merge(text, names=None):
             for field in SUMMED:
                 if field in parameters:
                     group["sums"][swap.get(field, field)] += value(parameters[field])
+        elif resistor_key(words) and resistor_key(words) in (names or {}):
+            kept.append(" ".join([names[resistor_key(words)]] + words[1:]))
         else:
             kept.append(line)
 
