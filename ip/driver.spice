@@ -85,10 +85,10 @@ xfb_n      senn     sumn     vss      rppd      w=2u     l=77.1u b=0            
 * slow_cold and fast_hot, because the loop adds a delay of its own. The range B
 * capacitor is switched at the summing node, which stays at vcm, and its free
 * plate is shorted to senp in range A.
-xfbc_p     senp     sump     cap_cmim           w=51.6u  l=51.6u                  $ 4.0 pF, range A
-xfbc_n     senn     sumn     cap_cmim           w=51.6u  l=51.6u                  $ matched to xfbc_p
-xfbx_p     senp     fbx_p    cap_cmim           w=54.76u l=54.76u                 $ 4.5 pF, added in range B
-xfbx_n     senn     fbx_n    cap_cmim           w=54.76u l=54.76u                 $ matched to xfbx_p
+xfbc_p     senp     sump     cap_cmim           w=55.4u  l=55.4u                  $ 4.6 pF, range A
+xfbc_n     senn     sumn     cap_cmim           w=55.4u  l=55.4u                  $ matched to xfbc_p
+xfbx_p     senp     fbx_p    cap_cmim           w=51.0u  l=51.0u                  $ 3.9 pF, added in range B
+xfbx_n     senn     fbx_n    cap_cmim           w=51.0u  l=51.0u                  $ matched to xfbx_p
 xsbn_p     fbx_p    rb       sump     vss  sg13_lv_nmos  w=32u    l=0.13u ng=8   $ range B switch at vcm, under 2 ns at slow_cold
 xsbp_p     fbx_p    ra       sump     vdd  sg13_lv_pmos  w=64u    l=0.13u ng=16  $ range B switch
 xsbn_n     fbx_n    rb       sumn     vss  sg13_lv_nmos  w=32u    l=0.13u ng=8   $ matched to xsbn_p
