@@ -121,10 +121,11 @@ was done on each.
        csa_core, so added input capacitance from the layout could move ENC
        past its limit unseen.
      - high
-     - The csa_core configuration of kind analog must run every binding
-       channel bench on the extracted netlist, at the same corners and
-       limits, and gate the release.
-     - not built yet; listed in signoff/pending
+     - csa_core is drawn, and the channel configuration simulates its
+       extraction in every binding row at the same corners and limits. Its
+       own configuration of kind analog judges DRC, LVS, the extraction and
+       the CSA loop margin on it.
+     - every channel row; the csa_core configuration
    * - S2
      - Range A, negative charge, fast_hot. The constant-gm current raises the
        sink degeneration drop hot, while the follower Vgs falls, so the
@@ -230,3 +231,131 @@ severity, what was done and the test or run that covers it.
      - low
      - Range A is 9.2 mV/fC after the fix of V1. Range B waits for V2.
      - sensitivity rows (stretch)
+
+5 Cases from the review of the first build and of the revised plan
+==================================================================
+
+The first build was reviewed against the requirements with short simulations
+of the schematic, and the input pair's ENC floor was measured on the kit's
+models. The revised plan was then reviewed by hand calculation. The CSA core
+was resized once for its layout after these reviews, drawn, and extracted,
+and every channel row is now judged with the CSA core extracted (parallel
+fingers merged). The table gives each case, its severity, what was done and
+the test or run that covers it. Figures come from the sign-off run kept in
+runs/channel-signoff.md unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ENC in range A at fast_hot and 85 C. The pair, the detector
+       resistance and Rf alone come to about 823 e at a 1.8 mA tail, so the
+       800 e row cannot be met within the power row with a PMOS pair.
+     - high
+     - Current moved to the pair (tail 1.72 mA, later stages 0.84 mA), pair
+       at 5040/0.2 um a device, loads at 400/1 um, most sink degeneration
+       that x allows (0.18 V), range-B Rf raised to 0.86 Mohm. ENC is 972 e
+       (A) and 1585 e (B) at fast_hot and 85 C with the core extracted.
+       Both rows stay listed as out of reach.
+     - enc_a and enc_b at every corner at 27 and 85 C with the breakdown by
+       block and inside the core; the floor record of `make enc-floor`
+       (runs/enc-floor.md)
+   * - F1
+     - Peaking at the crossings, 195.1 ns and 363.7 ns at ss, wcs, 1.14 V,
+       85 C, and 125.7 ns and 236.3 ns at ff, bcs, 1.32 V, -20 C.
+     - high
+     - The range-B capacitor switches of shaper1 and the biquad were made
+       four times wider. The delay that does not follow rppd times cap_cmim
+       is now within 2 ns in every block (delay bench). The product alone is
+       1.22 and 0.81 of nominal at the two crossings, so both stay out of
+       the window without a trim and are listed in signoff/pending.
+     - pulse_a and pulse_b at every locked corner; runs/crossings.md
+   * - F2
+     - Range B with negative charge at fast_hot. The DC current of the
+       pole-zero copy network through shaper1's one-stage follower moved the
+       baseline to -587.8 mV, 12 mV from the SAR window.
+     - medium
+     - The copy follower has a second stage (an NMOS sink on its output),
+       so it holds the copy within 3 mV of the CSA reference in every range
+       and polarity at every corner.
+     - window bench (all four combinations inside the SAR window, and the
+       copy offset within 5 mV) at every corner
+   * - F3
+     - CSA output cascode in triode at ff, 1.14 V, 85 C, and the load mirror
+       below its saturation voltage with pol = 1, because the
+       negative-charge reference followed vdd.
+     - medium
+     - The references no longer come from a supply divider. For negative
+       charge vref is a unit current through 74 kohm, so x sits one follower
+       Vgs above a current-times-rppd level like the folding node's. For
+       positive charge x idles a fixed drop below vdd. The load mirror sits
+       at 0.235 V. Every core device keeps at least 55 mV above saturation
+       at the locked corners and 51.5 mV at ff, 1.14 V, 85 C. At that
+       crossing the range-A step no longer fits on x, and linearity_a gives
+       1.42 % there, which is listed.
+     - csa_margin bench and its row at every corner, both polarities;
+       runs/crossings.md
+   * - P1
+     - Range B at fast_hot and 85 C. With every source counted, range B
+       reaches about 1450 e, and range A about 900 e.
+     - high
+     - Both ENC rows are declared out of reach at fast_hot and 85 C, with
+       the floor record and the attempts in the ENC note. The booster
+       (362 e in A against 150 e budgeted) and the later stages in range B
+       (about 700 e against 300 e) are the largest overruns.
+     - enc_a and enc_b breakdowns; runs/enc-floor.md
+   * - P2
+     - CSA phase margin at 0 pF with the wider pair. The fold pole falls
+       toward the crossover with 0.1 mA a cascode branch.
+     - high
+     - Each cascode branch carries 0.2 mA, and the booster has 10 pF on its
+       output (gm over C near 13 MHz). The drawn wiring costs 6 to 14
+       degrees at 0 pF. The least margin is 59.4 degrees on the extracted
+       core (slow_cold, range B, 0 pF).
+     - loop_csa at 0 and 40 pF, both ranges and polarities, at every corner,
+       on the extracted core, in both configurations
+   * - P3
+     - The later stages cannot hold 300 e in range B on 0.65 mA.
+     - medium
+     - The later stages share 0.84 mA (driver pair 180 uA with source
+       degeneration, common-mode amplifier 40 uA, longer loads in shaper1
+       and the biquad). They add about 700 e in range B at fast_hot and
+       85 C. The whole channel takes 3.99 mW at tt, above the plan's 3.9 mW
+       and 8 uW under the power row.
+     - stage_current bench and its row (0.75 to 0.85 mA); power; enc_b
+       breakdown; linearity_a at slow_cold
+   * - P4
+     - Range-B Rf of 1.2 Mohm under two full-scale hits 2 us apart leaves
+       the CSA more swing than it has.
+     - medium
+     - Range-B Rf is 0.86 Mohm at tt (rhigh in parallel with the 3 Mohm
+       string) and Rpz seven units. The residual after 2 us is 46 to 99 mV
+       over the corners. The second-peak error is 0.78 % at tt; at fast_hot
+       it is 2.1 %, because x reaches the cascode's floor there, which is
+       the same cause as the F3 crossing.
+     - pileup bench and its row at tt; pileup at every corner in the ENC
+       note
+   * - P5
+     - The gate current of the larger pair through the reference filter
+       lifts vref by 41 to 61 mV at bcs and 85 C.
+     - medium
+     - Filter rebalanced to 5.25 Mohm with 96 pF (R C^2 of 2.55e-14 Ohm F^2
+       at bcs and 85 C by the kit's factors). vref rises by 10.6 mV at
+       fast_hot.
+     - csa_margin at fast_hot; linearity at ff, 1.14 V, 85 C
+       (runs/crossings.md)
+
+The drawn core is checked in its own configuration: zero DRC errors in the
+kit's decks, an LVS match, a capacitance-only extraction, the CSA loop margin
+on the extraction and a planted layout fault (one pair row's n-well tied to
+vdd) that LVS must catch. Magic's extraction has one transistor a gate finger,
+which made every channel bench about eight times slower, so both
+configurations simulate it with its parallel fingers merged
+(tools/merge_fingers.py), a netlist that the sign-off checks against the
+schematic and against Magic's capacitance.

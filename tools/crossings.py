@@ -69,6 +69,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="runs/crossings.md")
     parser.add_argument("--benches", nargs="*", default=list(BENCHES))
+    parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
 
     folder = Path("build/crossings")
@@ -90,10 +91,11 @@ def main(argv=None):
                for name, process, vdd, temp, passives, what in CROSSINGS]
     status = 0
     for name, *_ in CROSSINGS:
-        result = subprocess.run(["signoff", "sim", str(config), *arguments.benches, "--corner", name],
-                                 capture_output=True, text=True)
+        result = subprocess.run(["signoff", "sim", str(config), *arguments.benches, "--corner", name,
+                                 "-j", str(arguments.jobs), "--out", str(folder / name)],
+                                capture_output=True, text=True)
         (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        table = Path(f"build/signoff/crossings.sim.{'+'.join(arguments.benches)}/spec/table.md")
+        table = folder / name / "spec" / "table.md"
         record += ["", f"## {name}", ""]
         if not table.exists():
             record.append(f"No table: signoff sim ended with exit {result.returncode}; "

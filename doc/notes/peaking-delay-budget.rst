@@ -55,3 +55,13 @@ The CSA edge sits at 16.3 ns (A) and 23.5 ns (B) after the injection at tt,
 with a rise time of 37.7 ns and 48.3 ns. Its edge grows by 1.15 where the
 product grows by 1.22, so the CSA must be measured again once its new core is
 in.
+
+With the resized CSA core drawn and extracted, the range-A peaking fell to
+129.3 ns at fast_hot and 180.4 ns at slow_cold (sign-off run of the channel
+configuration before this change), 1.3 ns from the lower limit. The driver's
+range-A capacitor went from 4.0 pF to 4.6 pF, and its range-B addition from
+4.5 pF to 3.9 pF so that range B keeps 8.5 pF. Range A then spans 131.6 ns to
+183.6 ns and range B 243.5 ns to 352.3 ns at the locked corners (`signoff sim
+signoff/channel.toml pulse_a pulse_b loop_driver --corner
+tt,slow_cold,fast_hot`, CSA core extracted), and the driver keeps 54.0
+degrees.
