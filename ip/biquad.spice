@@ -11,32 +11,32 @@
 * capacitor Cf and the shunt Cx (differential, so it counts twice) set two
 * nearly equal real poles. Rb is kept small, because its noise reaches the
 * input multiplied by 1 + Ra/Rc.
-xraa     inp    xa    vss         rppd w=2u l=25.11u b=0            $ input, 3.28 kohm, 1.5 % low for the loop gain
+xraa     inp    xa    vss         rppd w=2u l=22.8u b=0             $ input, 2.96 kohm, 1.5 % low for the loop gain
 xrba     xa     ga    vss         rppd w=2u l=9.26u b=0             $ 1.2 kohm
 xrca     outn   xa    vss         rppd w=2u l=38.19u b=0            $ feedback, 4.9 kohm
 xcfa     outn   ga                cap_cmim w=52.8u l=52.8u          $ bridge, 4.18 pF, range A
-xcfxa    outn   cfxa              cap_cmim w=49.82u l=49.82u        $ added in range B
+xcfxa    outn   cfxa              cap_cmim w=48.61u l=48.61u        $ added in range B
 xscfan   cfxa   rb    ga     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ range B switch near vcm, Ron C under 1 ns at slow_cold
 xscfap   cfxa   ra    ga     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcfan   cfxa   ra    outn   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle capacitor
 xtcfap   cfxa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xraxa    inp    raxa  vss         rppd w=2u l=41.41u b=0            $ added in range A, 5.39 kohm, 2.5 % more gain
+xraxa    inp    raxa  vss         rppd w=2u l=49.87u b=0            $ added in range A, 6.46 kohm, 2.5 % more gain
 xsraxan  raxa   ra    xa     vss  sg13_lv_nmos w=40u l=0.13u ng=20  $ range A switch on the quiet end
 xsraxap  raxa   rb    xa     vdd  sg13_lv_pmos w=80u l=0.13u ng=40  $ PMOS half, twice the NMOS
-xrab     inn    xb    vss         rppd w=2u l=25.11u b=0            $ matched to xraa
+xrab     inn    xb    vss         rppd w=2u l=22.8u b=0             $ matched to xraa
 xrbb     xb     gb    vss         rppd w=2u l=9.26u b=0             $ matched to xrba
 xrcb     outp   xb    vss         rppd w=2u l=38.19u b=0            $ matched to xrca
 xcfb     outp   gb                cap_cmim w=52.8u l=52.8u          $ matched to xcfa
-xcfxb    outp   cfxb              cap_cmim w=49.82u l=49.82u        $ matched to xcfxa
+xcfxb    outp   cfxb              cap_cmim w=48.61u l=48.61u        $ matched to xcfxa
 xscfbn   cfxb   rb    gb     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ matched switch
 xscfbp   cfxb   ra    gb     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcfbn   cfxb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ matched switch
 xtcfbp   cfxb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xraxb    inn    raxb  vss         rppd w=2u l=41.41u b=0            $ matched to xraxa
+xraxb    inn    raxb  vss         rppd w=2u l=49.87u b=0            $ matched to xraxa
 xsraxbn  raxb   ra    xb     vss  sg13_lv_nmos w=40u l=0.13u ng=20  $ matched switch
 xsraxbp  raxb   rb    xb     vdd  sg13_lv_pmos w=80u l=0.13u ng=40  $ PMOS half, twice the NMOS
 xcx      xa     xb                cap_cmim w=67.8u l=67.8u          $ shunt, 6.89 pF differential, range A
-xcxx     xa     cxx               cap_cmim w=49.07u l=49.07u        $ added in range B
+xcxx     xa     cxx               cap_cmim w=50.7u l=50.7u          $ added in range B
 xscxn    cxx    rb    xb     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ range B switch, as xscfan
 xscxp    cxx    ra    xb     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcxn    cxx    ra    xa     vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle capacitor

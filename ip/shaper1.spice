@@ -87,28 +87,28 @@ xtpzcc   pzcc   ra    vss    vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the
 * poles, which lowers the noise of R1 and lets the biquad run at a lower
 * gain. Range A keeps a shorter tau1, because a faster biquad pulse drives
 * the driver into compression at slow_cold.
-xr1a     outn   sa    vss         rppd w=1u l=185.05u b=0           $ both ranges, 47.6 kohm
-xr1xa    outn   r1xa  vss         rppd w=1u l=241.4u b=0            $ added in range A, 62.1 kohm, keeps R1 at 27 kohm
+xr1a     outn   sa    vss         rppd w=1u l=168.2u b=0            $ both ranges, 43.3 kohm
+xr1xa    outn   r1xa  vss         rppd w=1u l=278u b=0              $ added in range A, 72 kohm
 xsr1an   r1xa   ra    sa     vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ near vcm, wide so Ron stays under 1 % of 72 kohm at slow_cold
 xsr1ap   r1xa   rb    sa     vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ PMOS half, twice the NMOS
 xc1a     outn   sa                cap_cmim w=39.13u l=39.13u        $ range A, 2.3 pF
-xc1xa1   outn   c1xa              cap_cmim w=23.91u l=23.91u        $ four more units, range B
-xc1xa2   outn   c1xa              cap_cmim w=23.91u l=23.91u        $ unit
-xc1xa3   outn   c1xa              cap_cmim w=23.91u l=23.91u        $ unit
-xc1xa4   outn   c1xa              cap_cmim w=23.91u l=23.91u        $ unit
+xc1xa1   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ four more units, range B
+xc1xa2   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xa3   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xa4   outn   c1xa              cap_cmim w=25.83u l=25.83u        $ unit
 xsc1an   c1xa   rb    sa     vss  sg13_lv_nmos w=32u l=0.13u ng=16  $ range B switch near vcm, Ron C under 1 ns at slow_cold
 xsc1ap   c1xa   ra    sa     vdd  sg13_lv_pmos w=64u l=0.13u ng=32  $ PMOS half, twice the NMOS
 xtc1an   c1xa   ra    outn   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle units
 xtc1ap   c1xa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xr1b     outp   sb    vss         rppd w=1u l=185.05u b=0           $ matched to xr1a
-xr1xb    outp   r1xb  vss         rppd w=1u l=241.4u b=0            $ matched to xr1xa
+xr1b     outp   sb    vss         rppd w=1u l=168.2u b=0            $ matched to xr1a
+xr1xb    outp   r1xb  vss         rppd w=1u l=278u b=0              $ matched to xr1xa
 xsr1bn   r1xb   ra    sb     vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ matched switch
 xsr1bp   r1xb   rb    sb     vdd  sg13_lv_pmos w=16u l=0.13u ng=8   $ PMOS half, twice the NMOS
 xc1b     outp   sb                cap_cmim w=39.13u l=39.13u        $ matched to xc1a
-xc1xb1   outp   c1xb              cap_cmim w=23.91u l=23.91u        $ unit
-xc1xb2   outp   c1xb              cap_cmim w=23.91u l=23.91u        $ unit
-xc1xb3   outp   c1xb              cap_cmim w=23.91u l=23.91u        $ unit
-xc1xb4   outp   c1xb              cap_cmim w=23.91u l=23.91u        $ unit
+xc1xb1   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xb2   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xb3   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
+xc1xb4   outp   c1xb              cap_cmim w=25.83u l=25.83u        $ unit
 xsc1bn   c1xb   rb    sb     vss  sg13_lv_nmos w=32u l=0.13u ng=16  $ matched switch
 xsc1bp   c1xb   ra    sb     vdd  sg13_lv_pmos w=64u l=0.13u ng=32  $ PMOS half, twice the NMOS
 xtc1bn   c1xb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ matched switch
