@@ -64,7 +64,7 @@ sensitivity_b       1.991      1.804      2.181      1.794 mV/fC (sc)
 shaper1 margin, B   64.6 deg   65.7 deg   63.2 deg   63.2 deg (fh)
 biquad margin, B    107.6 deg  107.8 deg  105.8 deg  106.3 deg (fh)
 pileup_b            0.73 %     0.47 %     2.30 %     0.78 % (tt)
-later stages        0.842 mA   0.571 mA   1.246 mA   0.841 mA (tt)
+later stages        0.842 mA   0.571 mA   1.246 mA   not run
 =================== ========== ========== ========== ==================
 
 Range A kept its loop margins (61.8 deg at tt, 60.0 deg at fast_hot for
