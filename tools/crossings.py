@@ -81,8 +81,9 @@ def main(argv=None):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     record = ["# Block benches at the corner crossings", "",
-              f"Written by `make crossings` (tools/crossings.py) on commit {commit}, on the "
-              "schematic of every block. This file is generated. Each table is the one that "
+              f"Written by `make crossings` (tools/crossings.py) on commit {commit}, with the "
+              "CSA core extracted as in the channel configuration and every other block from its "
+              "schematic. This file is generated. Each table is the one that "
               "`signoff sim` left for one crossing, copied unchanged. These runs are outside CI "
               "and gate nothing; a missed row here is listed in signoff/pending.", "",
               "| crossing | process | vdd (V) | temp (C) | passives | what it tries |",
