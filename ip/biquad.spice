@@ -20,7 +20,7 @@ xscfan   cfxa   rb    ga     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ range B sw
 xscfap   cfxa   ra    ga     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcfan   cfxa   ra    outn   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ shorts the idle capacitor
 xtcfap   cfxa   rb    outn   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xraxa    inp    raxa  vss         rppd w=2u l=49.87u b=0            $ added in range A, 6.46 kohm, 2.5 % more gain
+xraxa    inp    raxa  vss         rppd w=2u l=42.21u b=0            $ added in range A, 5.47 kohm, 8.5 % more gain
 xsraxan  raxa   ra    xa     vss  sg13_lv_nmos w=40u l=0.13u ng=20  $ range A switch on the quiet end
 xsraxap  raxa   rb    xa     vdd  sg13_lv_pmos w=80u l=0.13u ng=40  $ PMOS half, twice the NMOS
 xrab     inn    xb    vss         rppd w=2u l=22.8u b=0             $ matched to xraa
@@ -32,7 +32,7 @@ xscfbn   cfxb   rb    gb     vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ matched sw
 xscfbp   cfxb   ra    gb     vdd  sg13_lv_pmos w=32u l=0.13u ng=16  $ PMOS half, twice the NMOS
 xtcfbn   cfxb   ra    outp   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ matched switch
 xtcfbp   cfxb   rb    outp   vdd  sg13_lv_pmos w=2u l=0.13u ng=2    $ PMOS half, twice the NMOS
-xraxb    inn    raxb  vss         rppd w=2u l=49.87u b=0            $ matched to xraxa
+xraxb    inn    raxb  vss         rppd w=2u l=42.21u b=0            $ matched to xraxa
 xsraxbn  raxb   ra    xb     vss  sg13_lv_nmos w=40u l=0.13u ng=20  $ matched switch
 xsraxbp  raxb   rb    xb     vdd  sg13_lv_pmos w=80u l=0.13u ng=40  $ PMOS half, twice the NMOS
 xcx      xa     xb                cap_cmim w=67.8u l=67.8u          $ shunt, 6.89 pF differential, range A
