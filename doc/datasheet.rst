@@ -18,9 +18,12 @@ selected polarity. A beta-multiplier with start-up biases every block, and the
 range and polarity pins switch kit resistors and capacitors through
 transmission gates.
 
-Every figure in this datasheet comes from the schematic (SPICE netlists of
-the blocks with junction areas and estimated wire loads), simulated in ngspice
-by the project's testbenches. No layout has been extracted yet.
+Every figure in this datasheet comes from ngspice simulations of the project's
+testbenches with the CSA core taken from its extracted layout (capacitance
+only, parallel fingers merged) and every other block from its schematic
+(SPICE netlists with junction areas and estimated wire loads). The run that
+made each figure is named with it. No figure comes from the real-number model,
+which is not built yet.
 
 2 Pins
 ======
@@ -68,60 +71,108 @@ The table gives every row of the specification at its worst corner. The
 corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives), and the ENC rows also run each
 corner at 85 C. Mismatch rows use 20 fixed-seed samples at tt. Every figure
-comes from the schematic in the run ``signoff run signoff/channel.toml`` on
-commit 9e31a76 (runs/channel-signoff.md). ENC is a .noise estimate from the
-output noise density and the simulated pulse peak.
+comes from the run ``signoff run signoff/channel.toml`` on commit c37313c
+(runs/channel-signoff.md), with the CSA core extracted, and the CSA loop
+margin also from ``signoff run signoff/csa_core.toml`` on the same commit
+(runs/csa_core-signoff.md). ENC is a .noise estimate from the output noise
+density and the simulated pulse peak.
+
+======================================== ================ ============ ===================== ============
+Row                                      Limit            Worst        Where                 Status
+======================================== ================ ============ ===================== ============
+ENC, range A, 18.5 pF                    at most 800 e    959 e        fast_hot, 85 C        out of reach
+ENC, range B, 40 pF                      at most 1300 e   1585 e       fast_hot, 85 C        out of reach
+Peaking time, range A                    128 to 192 ns    132.5 ns     fast_hot              met
+Peaking time, range B                    240 to 360 ns    243.5 ns     fast_hot              met
+Undershoot, range A                      at most 2 %      0.91 %       fast_hot              met
+Undershoot, range B                      at most 2 %      0.80 %       fast_hot              met
+Undershoot, range A, mismatch            at most 2 %      0.74 %       tt                    met
+Undershoot, range B, mismatch            at most 2 %      0.78 %       tt                    met
+Nonlinearity, range A, to 100 fC         at most 1 %      0.54 %       slow_cold             met
+Nonlinearity, range B, to 500 fC         at most 1 %      0.14 %       fast_hot              met
+CSA loop phase margin, 0 and 40 pF       at least 55 deg  59.4 deg     slow_cold, B, 0 pF    met
+First shaper phase margin                at least 45 deg  60.0 deg     fast_hot              met
+Biquad phase margin                      at least 45 deg  106.3 deg    fast_hot              met
+Driver phase margin, SAR load            at least 45 deg  54.0 deg     tt                    met
+Bias start-up                            at least 1       1            every corner          met
+Function, modes A and B                  2 modes          2            every corner          met
+Power, 1.2 V, 27 C                       at most 4 mW     3.99 mW      tt                    met
+Model against transistors, peak          at most 3 %      none         model not built       open
+Sensitivity, range A (stretch)           9 to 11 mV/fC    9.03 mV/fC   slow_cold             met
+Sensitivity, range B (stretch)           1.8 to 2.2 mV/fC 1.794 mV/fC  slow_cold             missed
+Baseline offset, mismatch (stretch)      -20 to 20 mV     -12.0 mV     tt, range B           met
+======================================== ================ ============ ===================== ============
+
+The rows below are the project's own, from the same run.
 
 ======================================== ================ ============ ===================== =======
 Row                                      Limit            Worst        Where                 Status
 ======================================== ================ ============ ===================== =======
-ENC, range A, 18.5 pF                    at most 800 e    1084 e       fast_hot, 85 C        missed
-ENC, range B, 40 pF                      at most 1300 e   1863 e       slow_cold, 85 C       missed
-Peaking time, range A                    128 to 192 ns    187.8 ns     slow_cold             met
-Peaking time, range B                    240 to 360 ns    244.5 ns     fast_hot              met
-Undershoot, range A                      at most 2 %      0.82 %       fast_hot              met
-Undershoot, range B                      at most 2 %      0.81 %       fast_hot              met
-Undershoot, range A, mismatch            at most 2 %      0.64 %       tt                    met
-Undershoot, range B, mismatch            at most 2 %      0.77 %       tt                    met
-Nonlinearity, range A, to 100 fC         at most 1 %      0.26 %       fast_hot              met
-Nonlinearity, range B, to 500 fC         at most 1 %      0.20 %       slow_cold             met
-CSA loop phase margin, 0 and 40 pF       at least 55 deg  64.7 deg     slow_cold, B, 0 pF    met
-First shaper phase margin                at least 45 deg  81.3 deg     fast_hot              met
-Biquad phase margin                      at least 45 deg  103.0 deg    fast_hot              met
-Driver phase margin, SAR load            at least 45 deg  49.1 deg     tt                    met
-Bias start-up                            at least 1       1            every corner          met
-Function, modes A and B                  2 modes          2            every corner          met
-Power, 1.2 V, 27 C                       at most 4 mW     3.35 mW      tt                    met
-Model against transistors, peak          at most 3 %      none         model not built       open
-Sensitivity, range A (stretch)           9 to 11 mV/fC    9.11 mV/fC   slow_cold             met
-Sensitivity, range B (stretch)           1.8 to 2.2 mV/fC 1.755 mV/fC  slow_cold             missed
-Baseline offset, mismatch (stretch)      -20 to 20 mV     -41.6 mV     tt, range B           missed
-Pile-up, second peak, range B            at most 1 %      0.73 %       tt                    met
+Pile-up, second peak, range B            at most 1 %      0.78 %       tt                    met
+Full-scale pulses in the SAR window      4 combinations   4            every corner          met
+Pole-zero copy against CSA reference     -5 to 5 mV       -2.9 mV      fast_hot              met
+Supply current of the later stages       0.75 to 0.85 mA  0.842 mA     tt                    met
+CSA core margin above saturation         at least 50 mV   55.2 mV      slow_cold             met
 ======================================== ================ ============ ===================== =======
 
-The pile-up row is the project's own. It injects two full-scale hits 2 us
-apart in range B. The baseline offset row runs both ranges, and range B with
-negative charge carries about 27 mV of offset from the follower of the
-pole-zero copy network.
+Both ENC rows are out of reach by analysis within the power row. The input
+pair, the detector resistance and Rf alone give 837 e (range A) and 1353 e
+(range B) at fast_hot and 85 C at the design's tail and peaking times (``make
+enc-floor``, runs/enc-floor.md), and the attempts to come closer are kept in
+the ENC design note. Range-B sensitivity spans 1.794 mV/fC to 2.166 mV/fC,
+because the charge gain follows cap_cmim, whose spread of plus and minus 10 %
+is as wide as the row. The pile-up row injects two full-scale hits 2 us apart
+in range B. The power takes 3.99 mW at tt, which leaves 8 uW to the row.
 
-The ENC breakdown of the worst corners, in electrons, is given below. The
-shares add in quadrature.
+The ENC breakdown at fast_hot and 85 C, in electrons, is given below from the
+same run. The shares add in quadrature.
 
 ================== ===================== ======================
-Source             Range A, fast_hot     Range B, slow_cold
-                   85 C                  85 C
+Source             Range A               Range B
 ================== ===================== ======================
-CSA core           967                   1484
-Detector 70 ohm    408                   487
-CSA feedback       157                   507
-First shaper       190                   648
-Biquad             120                   500
-Driver             67                    322
-Reference filter   30                    77
-Total              1084                  1863
+CSA core           821                   1171
+  input pair       656                   1008
+  booster          357                   334
+  loads            240                   345
+  sinks            239                   341
+Detector 70 ohm    411                   607
+CSA feedback       163                   448
+CSA bias lines     89                    222
+First shaper       177                   532
+Biquad             107                   377
+Driver             60                    265
+Bias               20                    165
+Reference filter   30                    92
+Total              959                   1585
 ================== ===================== ======================
 
-5 Blocks
+5 Corner crossings
+==================
+
+Each block's shortest bench and the pulse, linearity and pile-up benches were
+run once at the crossings that the locked corners leave out (``make
+crossings``, runs/crossings.md), with the CSA core extracted. Every loop keeps
+its margin and the bias starts at each crossing. The misses are listed in
+signoff/pending and summarised below.
+
+========================= =====================================================
+Crossing                  Missed rows (stretch rows left out)
+========================= =====================================================
+ss, wcs, 1.14 V, 85 C     peaking 193.5 ns (A), 363.1 ns (B); nonlinearity A
+                          1.37 %; pile-up 13.3 %; margin 42.6 mV
+ff, bcs, 1.32 V, -20 C    peaking 124.5 ns (A), 232.9 ns (B)
+ff, bcs, 1.14 V, 85 C     nonlinearity 2.52 % (A), 6.05 % (B); pile-up 15.1 %
+ss, bcs, 1.14 V, -20 C    nonlinearity A 1.17 %; pile-up 1.08 %; margin 49.6 mV
+ff, wcs, 1.32 V, 85 C     pile-up 2.34 %
+========================= =====================================================
+
+At the first two crossings the rppd and cap_cmim product alone is 1.22 and
+0.81 of nominal, so no untrimmed design holds the peaking window there. At
+1.14 V and 85 C the drops of the constant-gm bias current across rppd grow
+while the supply is low, so the CSA cascode node runs onto its floor and the
+CSA loses swing.
+
+6 Blocks
 ========
 
 Each block is one SPICE subcircuit in ``ip/``. The table gives the topology of
@@ -131,16 +182,19 @@ each.
 Cell       Topology
 ========== ==============================================================
 bias       beta-multiplier on rppd with start-up, 10 uA to each block,
-           vcm divider, CSA reference from a vdd tap less a replica of the
-           follower Vgs, filtered by 15 Mohm and 64 pF
-csa_core   folded cascode, PMOS input pair at 0.66 mA a side, rppd sink
-           degeneration, gain-boosted output cascode, NMOS follower inside
-           the loop, filtered bias lines
+           vcm divider, CSA references from unit currents through rppd
+           (not from vdd), filtered by 5.25 Mohm and 96 pF
+csa_bias   bias lines of csa_core and their filters near 30 kHz
+csa_core   folded cascode, 5040/0.2 um PMOS input pair a side on a
+           1.72 mA tail, 0.2 mA cascode branches, rppd sink degeneration,
+           gain-boosted output cascode, NMOS follower inside the loop;
+           drawn and extracted
 csa        csa_core with Rf (rhigh) across Cf (cap_cmim), 3 Mohm and
-           0.505 pF in range A, 0.6 Mohm and 2.525 pF in range B, and 8.3 pF
+           0.505 pF in range A, 0.86 Mohm and 2.525 pF in range B, and
            more compensation in range B
 shaper1    pole-zero network (ratio 16 in range A, 8 in range B), fully
-           differential two-stage amplifier with CMFB, one pole
+           differential two-stage amplifier with CMFB, one pole, and a
+           two-stage follower for the pole-zero copy reference
 biquad     fully differential bridged-T biquad with continuous-time CMFB,
            two real poles
 driver     fully differential two-stage amplifier, gain 2, the last pole,
@@ -148,13 +202,31 @@ driver     fully differential two-stage amplifier, gain 2, the last pole,
 channel    top cell: the blocks and the mode inverters
 ========== ==============================================================
 
-6 Open items
+The supply current at tt is 2.41 mA in the CSA, 0.84 mA in shaper1, the
+biquad and the driver together, and 73 uA in the bias cell.
+
+7 Layout
+========
+
+csa_core is drawn by ``layout/csa_core.py`` from the kit's PCells. The input
+pair is split into six rows of 6-finger units, interleaved ABBA over BAAB with
+dummies at the row ends, so both devices share one centroid. The sinks, the
+loads and the NMOS cascodes are interleaved in the same way. The cell is
+328.3 um by 352.4 um. The csa_core configuration gives zero DRC errors in the
+kit's decks and an LVS match, and its planted layout fault (one pair row's
+n-well tied to vdd) is caught by LVS (runs/csa_core-signoff.md).
+
+.. image:: plots/csa_core_layout.png
+   :width: 60 %
+
+8 Open items
 ============
 
 The rows that are missed and the parts not built yet are listed in
-``signoff/pending``. ENC is missed in both ranges, and the CSA input pair is
-its largest source. The real-number model, the drawn and extracted csa_core
-and its own sign-off configuration are not built yet. Supply rejection was
-measured once by the design review (0.4 V/V at 1 kHz to 0.9 V/V at 1 MHz at
-tt) and is covered by no row. The crossings of process and passive corners
-have not been run, apart from single checks made by the design review.
+``signoff/pending``. Both ENC rows are out of reach within the power row. The
+real-number model, its agreement row and its planted fault are not built yet.
+The crossing misses above are listed. Supply rejection was measured once by
+the design review (0.4 V/V at 1 kHz to 0.9 V/V at 1 MHz at tt) and is covered
+by no row. The first-shaper and biquad outputs reach 0.30 V to 0.36 V a side at
+the range-B full scale against the plan's budget of 0.31 V, while the pulses
+stay inside the SAR window and the linearity rows are met.

@@ -255,12 +255,13 @@ runs/channel-signoff.md unless another run is named.
      - Covered by
    * - E1
      - ENC in range A at fast_hot and 85 C. The pair, the detector
-       resistance and Rf alone come to about 823 e at a 1.8 mA tail, so the
-       800 e row cannot be met within the power row with a PMOS pair.
+       resistance and Rf alone come to 837 e at the 1.72 mA tail
+       (runs/enc-floor.md), so the 800 e row cannot be met within the power
+       row with a PMOS pair.
      - high
      - Current moved to the pair (tail 1.72 mA, later stages 0.84 mA), pair
        at 5040/0.2 um a device, loads at 400/1 um, most sink degeneration
-       that x allows (0.18 V), range-B Rf raised to 0.86 Mohm. ENC is 972 e
+       that x allows (0.18 V), range-B Rf raised to 0.86 Mohm. ENC is 959 e
        (A) and 1585 e (B) at fast_hot and 85 C with the core extracted.
        Both rows stay listed as out of reach.
      - enc_a and enc_b at every corner at 27 and 85 C with the breakdown by
@@ -297,8 +298,8 @@ runs/channel-signoff.md unless another run is named.
        positive charge x idles a fixed drop below vdd. The load mirror sits
        at 0.235 V. Every core device keeps at least 55 mV above saturation
        at the locked corners and 51.5 mV at ff, 1.14 V, 85 C. At that
-       crossing the range-A step no longer fits on x, and linearity_a gives
-       1.42 % there, which is listed.
+       crossing the range-A step no longer fits on x, and nonlinearity is
+       2.52 % (A) and 6.05 % (B) there (runs/crossings.md), which is listed.
      - csa_margin bench and its row at every corner, both polarities;
        runs/crossings.md
    * - P1
@@ -307,7 +308,7 @@ runs/channel-signoff.md unless another run is named.
      - high
      - Both ENC rows are declared out of reach at fast_hot and 85 C, with
        the floor record and the attempts in the ENC note. The booster
-       (362 e in A against 150 e budgeted) and the later stages in range B
+       (357 e in A against 150 e budgeted) and the later stages in range B
        (about 700 e against 300 e) are the largest overruns.
      - enc_a and enc_b breakdowns; runs/enc-floor.md
    * - P2

@@ -36,18 +36,18 @@ FMIN, FMAX = 100.0, 1e9
 
 CASES = (
     # name                  process res    vdd   temp range cdet     cf        tp
-    ("A, fast_hot, 85 C",   "ff",   "bcs", 1.32, 85,  "A",  18.5e-12, 0.505e-12, 133.8e-9),
-    ("A, tt, 27 C",         "tt",   "typ", 1.20, 27,  "A",  18.5e-12, 0.505e-12, 158.0e-9),
-    ("B, fast_hot, 85 C",   "ff",   "bcs", 1.32, 85,  "B",  40e-12,   2.525e-12, 244.5e-9),
-    ("B, slow_cold, 85 C",  "ss",   "wcs", 1.14, 85,  "B",  40e-12,   2.525e-12, 355.2e-9),
-    ("B, tt, 27 C",         "tt",   "typ", 1.20, 27,  "B",  40e-12,   2.525e-12, 297.0e-9),
+    ("A, fast_hot, 85 C",   "ff",   "bcs", 1.32, 85,  "A",  18.5e-12, 0.505e-12, 132.5e-9),
+    ("A, tt, 27 C",         "tt",   "typ", 1.20, 27,  "A",  18.5e-12, 0.505e-12, 155.6e-9),
+    ("B, fast_hot, 85 C",   "ff",   "bcs", 1.32, 85,  "B",  40e-12,   2.525e-12, 243.5e-9),
+    ("B, slow_cold, 85 C",  "ss",   "wcs", 1.14, 85,  "B",  40e-12,   2.525e-12, 352.3e-9),
+    ("B, tt, 27 C",         "tt",   "typ", 1.20, 27,  "B",  40e-12,   2.525e-12, 292.3e-9),
 )
 LIMIT = {"A": 800.0, "B": 1300.0}
 
 # Pair area and tail swept at the worst cases, L held
 SWEEP_CASES = (0, 2)
 SWEEP_WIDTHS = (3500.0, 5000.0, 7500.0, 11000.0)
-SWEEP_TAILS = (1.8e-3, 2.3e-3)
+SWEEP_TAILS = (1.72e-3, 2.3e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -203,13 +203,13 @@ def build_parser():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--deck", default="benches/enc_floor.sp")
     parser.add_argument("--work", default="build/enc_floor")
-    parser.add_argument("--tail", type=float, default=1.8e-3, help="tail current, A")
-    parser.add_argument("--width", type=float, default=5000.0, help="pair width a device, um")
+    parser.add_argument("--tail", type=float, default=1.72e-3, help="tail current, A")
+    parser.add_argument("--width", type=float, default=5040.0, help="pair width a device, um")
     parser.add_argument("--length", type=float, default=0.2, help="pair length, um")
     parser.add_argument("--finger", type=float, default=10.0, help="finger width, um")
     parser.add_argument("--rf-a-units", type=float, default=4.0,
                         help="range-A Rf in rhigh units of 0.5 by 231.5 um")
-    parser.add_argument("--rf-b-units", type=float, default=0.8,
+    parser.add_argument("--rf-b-units", type=float, default=8.0 / 7.0,
                         help="range-B Rf in the same units")
     parser.add_argument("--out", help="markdown file for the table")
     return parser

@@ -21,7 +21,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder of the function testbench at one corner")
     parser.add_argument("png", help="picture to write")
-    parser.add_argument("--title", default="schist-shaper, schematic, tt")
+    parser.add_argument("--title", default="schist-shaper, tt, CSA core extracted")
     arguments = parser.parse_args(argv)
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)

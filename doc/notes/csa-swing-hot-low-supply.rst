@@ -18,3 +18,7 @@ fits on x at 1.14 V. At 1.32 V (fast_hot) the same step fits.
 Fix: none yet. The drops would have to follow the devices' saturation
 voltages rather than the bias current, which is a change of the bias cell's
 core and of the CSA replicas. The case stays listed as open.
+
+With the core drawn and extracted, the crossing run (runs/crossings.md) gives
+2.52 % (A) and 6.05 % (B) at ff, 1.14 V, 85 C, 1.37 % (A) at ss, wcs, 1.14 V,
+85 C and 1.17 % (A) at ss, bcs, -20 C. The locked corners are met.

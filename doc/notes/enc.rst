@@ -179,3 +179,80 @@ budgeted, because its noise reaches the input through the pair's gate-drain
 capacitance. The loads and sinks are near 250 e each. In range B the later
 stages (shaper1, biquad and driver) and the CSA bias lines add about 900 e in
 quadrature.
+
+Attempt 7
+---------
+
+Attempt 6 drawn and extracted, with the range-A peaking and gain re-centred
+(driver range-A capacitor 4.6 pF, biquad range-A gain 3.7 % higher), and two
+trials on top of it that were not taken.
+
+The design as built was run with the CSA core extracted (parallel fingers
+merged) and every other block from its schematic, in the sign-off run of the
+channel configuration on commit c37313c (runs/channel-signoff.md). The
+results in e are given below.
+
+=========================  ======  ======  ======  ======  ======  ======
+Row                        tt 27   tt 85   sc 27   sc 85   fh 27   fh 85
+=========================  ======  ======  ======  ======  ======  ======
+enc_a                      837     923     813     895     870     959
+enc_b                      1402    1574    1401    1571    1413    1585
+=========================  ======  ======  ======  ======  ======  ======
+
+The shares at fast_hot and 85 C, printed by the ENC post script of the same
+run, are given below in e. The groups inside csa_core are summed by device
+name, which the merged extraction takes from the schematic.
+
+=================  =======  =======
+Source             enc_a    enc_b
+=================  =======  =======
+csa_core           821      1171
+  pair             656      1008
+  booster          357      334
+  loads            240      345
+  sinks            239      341
+  tail             24       71
+  cascodes         33       36
+  follower         7        16
+detector 70 ohm    411      607
+shaper1            177      532
+csa_feedback       163      448
+biquad             107      377
+driver             60       265
+csa_bias           89       222
+bias               20       165
+reference filter   30       92
+=================  =======  =======
+
+The extracted core gives less noise than its schematic. Before the
+re-centre, enc_a at tt and 27 C was 848 e with the core extracted and 909 e
+on the schematic (layout note), and at fast_hot and 85 C the booster share
+was 362 e against 468 e. The cause was not found. The merged netlist carries
+Magic's junction areas in place of the kit's estimates.
+
+Two trials were run on the schematic at the same supply current and not
+taken into the design:
+
+* Twelve tail units moved to the booster (tail 1.6 mA, booster 220 uA,
+  booster inputs 180/0.75 um, its loads 15.2/2 um, 2 x 8.4 pF on its output,
+  sinks trimmed to keep 0.2 mA a branch). The booster fell from 468 e to
+  347 e in range A at fast_hot and 85 C, but the pair, loads and sinks rose
+  with the lower tail, so enc_a went from 1041 e to 1017 e and enc_b from
+  1633 e to 1631 e. Range A at 0 pF lost 3 to 7 degrees of loop margin, and
+  the core would have to be drawn again, so the change was not taken (note
+  on the booster load headroom).
+* Range-B gain moved into shaper1 by 1.1 times and out of the biquad. enc_b
+  at fast_hot and 85 C fell from 1585 e to 1575 e (CSA core extracted),
+  because the driver's share does not change and shaper1's outputs were
+  already at 0.30 V to 0.33 V a side, above the 0.31 V budget (range-B gain
+  split note).
+
+The floor of the pair, the detector resistance and Rf alone, run by `make
+enc-floor` at the same tail (1.72 mA), pair (5040/0.2 um) and peaking times
+(runs/enc-floor.md), is 837 e in range A and 1353 e in range B at fast_hot
+and 85 C. Both are above their limits before any other source, and a 1.5 to
+2.2 times larger pair changes them by less than 30 e. Only a tail of about
+2.3 mA brings range A under 800 e (776 e), which the power row (3.99 mW of
+4 mW at tt now) cannot carry with the later stages. Both ENC rows are
+therefore out of reach with this architecture within the power row. They
+stay in signoff/pending with their best figures, 959 e and 1585 e.

@@ -21,7 +21,10 @@ noise charge (ENC). Two ranges are selected by pins: range A gives 10 mV/fC at
 ```
 
 Each block is one hand-written SPICE subcircuit in `ip/`. The top cell is
-`channel in outp outn range pol vdd vss` in `ip/channel.spice`.
+`channel in outp outn range pol vdd vss` in `ip/channel.spice`. The CSA's
+amplifier, `csa_core`, is drawn by `layout/csa_core.py` from the kit's PCells
+with a common-centroid input pair, and its extraction is what every channel
+testbench simulates.
 
 | pin   | direction | function                                      |
 |-------|-----------|-----------------------------------------------|
@@ -37,44 +40,51 @@ Each block is one hand-written SPICE subcircuit in `ip/`. The top cell is
 
 The table gives every row of the specification with its worst figure over the
 corners tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives) and
-fast_hot (ff, 1.32 V, 85 C, bcs passives). Every figure comes from the
-schematic, simulated by the run `signoff run signoff/channel.toml` on commit
-9e31a76, whose table is kept in `runs/channel-signoff.md`. No layout is
-extracted yet. ENC is a .noise estimate.
+fast_hot (ff, 1.32 V, 85 C, bcs passives). Binding rows are judged with the
+CSA core extracted from its layout, and every other block from its schematic.
+Every figure comes from the run `signoff run signoff/channel.toml` on commit
+c37313c, whose table is kept in `runs/channel-signoff.md`, and the CSA loop
+margin also from `signoff run signoff/csa_core.toml` on the same commit
+(`runs/csa_core-signoff.md`). ENC is a .noise estimate.
 
-| row                                   | limit          | worst figure | where                   | status  |
-|---------------------------------------|----------------|--------------|-------------------------|---------|
-| ENC, range A, 18.5 pF                 | 800 e          | 1084 e       | fast_hot, 85 C          | missed  |
-| ENC, range B, 40 pF                   | 1300 e         | 1863 e       | slow_cold, 85 C         | missed  |
-| peaking time, range A                 | 128 to 192 ns  | 187.8 ns     | slow_cold (133.8 fast_hot) | met  |
-| peaking time, range B                 | 240 to 360 ns  | 244.5 ns     | fast_hot (355.2 slow_cold) | met  |
-| undershoot, range A                   | 2 %            | 0.82 %       | fast_hot                | met     |
-| undershoot, range B                   | 2 %            | 0.81 %       | fast_hot                | met     |
-| undershoot, range A, 20 samples       | 2 %            | 0.64 %       | tt                      | met     |
-| undershoot, range B, 20 samples       | 2 %            | 0.77 %       | tt                      | met     |
-| nonlinearity, range A, 100 fC         | 1 %            | 0.26 %       | fast_hot                | met     |
-| nonlinearity, range B, 500 fC         | 1 %            | 0.20 %       | slow_cold               | met     |
-| CSA loop phase margin, 0 and 40 pF    | 55 deg         | 64.7 deg     | slow_cold, 0 pF, range B | met    |
-| shaper1 phase margin                  | 45 deg         | 81.3 deg     | fast_hot                | met     |
-| biquad phase margin                   | 45 deg         | 103.0 deg    | fast_hot                | met     |
-| driver phase margin                   | 45 deg         | 49.1 deg     | tt                      | met     |
-| bias start-up                         | 1              | 1            | every corner            | met     |
-| function, both modes                  | 2 modes        | 2            | every corner            | met     |
-| power, 1.2 V, 27 C                    | 4 mW           | 3.35 mW      | tt                      | met     |
-| model against transistors             | 3 %            | none         | model not built         | open    |
-| sensitivity, range A (stretch)        | 9 to 11 mV/fC  | 9.11 mV/fC   | slow_cold (10.60 fast_hot) | met  |
-| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.755 mV/fC | slow_cold             | missed  |
-| baseline offset, 20 samples (stretch) | 20 mV          | -41.6 mV     | tt, range B             | missed  |
-| pile-up, second peak, range B (own)   | 1 %            | 0.73 %       | tt                      | met     |
+| row                                   | limit            | worst figure | where                      | status       |
+|---------------------------------------|------------------|--------------|----------------------------|--------------|
+| ENC, range A, 18.5 pF                 | 800 e            | 959 e        | fast_hot, 85 C             | out of reach |
+| ENC, range B, 40 pF                   | 1300 e           | 1585 e       | fast_hot, 85 C             | out of reach |
+| peaking time, range A                 | 128 to 192 ns    | 132.5 ns     | fast_hot (184.5 slow_cold) | met          |
+| peaking time, range B                 | 240 to 360 ns    | 243.5 ns     | fast_hot (352.3 slow_cold) | met          |
+| undershoot, range A                   | 2 %              | 0.91 %       | fast_hot                   | met          |
+| undershoot, range B                   | 2 %              | 0.80 %       | fast_hot                   | met          |
+| undershoot, range A, 20 samples       | 2 %              | 0.74 %       | tt                         | met          |
+| undershoot, range B, 20 samples       | 2 %              | 0.78 %       | tt                         | met          |
+| nonlinearity, range A, 100 fC         | 1 %              | 0.54 %       | slow_cold                  | met          |
+| nonlinearity, range B, 500 fC         | 1 %              | 0.14 %       | fast_hot                   | met          |
+| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 59.4 deg     | slow_cold, 0 pF, range B   | met          |
+| shaper1 phase margin                  | 45 deg           | 60.0 deg     | fast_hot                   | met          |
+| biquad phase margin                   | 45 deg           | 106.3 deg    | fast_hot                   | met          |
+| driver phase margin                   | 45 deg           | 54.0 deg     | tt                         | met          |
+| bias start-up                         | 1                | 1            | every corner               | met          |
+| function, both modes                  | 2 modes          | 2            | every corner               | met          |
+| power, 1.2 V, 27 C                    | 4 mW             | 3.99 mW      | tt                         | met          |
+| model against transistors             | 3 %              | none         | model not built            | open         |
+| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 9.03 mV/fC   | slow_cold (10.93 fast_hot) | met          |
+| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.794 mV/fC  | slow_cold (2.166 fast_hot) | missed       |
+| baseline offset, 20 samples (stretch) | 20 mV            | -12.0 mV     | tt, range B                | met          |
 
-At tt, `make run` gives a mode A pulse (-100 fC, 18.5 pF) of 979 mV peaking at
-157.5 ns and a mode B pulse (+500 fC, 40 pF) of 984 mV at 295.3 ns, with ENC of
-955 e and 1655 e at 27 C. The open rows and the parts not built yet (the
-real-number model, the csa_core layout and its extracted sign-off) are listed
+Both ENC rows are out of reach within the power row: the input pair, the
+detector resistance and Rf alone give 837 e and 1353 e at fast_hot and 85 C
+(`make enc-floor`, `runs/enc-floor.md`), and the attempts are recorded in
+`doc/notes/enc.rst`. The project's own rows (pile-up, the SAR window in all
+four modes, the pole-zero copy offset, the later-stage current and the CSA
+core's saturation margin) are met, and are given in the datasheet
+(`doc/datasheet.rst`) with the crossings of `runs/crossings.md`. The open rows
+and the parts not built yet (the real-number model and its fault) are listed
 in `signoff/pending`. The design review is kept in `doc/design_review.rst`,
 and each design failure met has a note in `doc/notes/`.
 
-![Pulses of both modes at tt, schematic](doc/plots/pulses_tt.png)
+![Pulses of both modes at tt, CSA core extracted](doc/plots/pulses_tt.png)
+
+![csa_core layout](doc/plots/csa_core_layout.png)
 
 ## 3 Tools
 
@@ -84,24 +94,42 @@ The project needs these tools on the machine:
 |------|-----|
 | `signoff` | the sign-off command, required; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every testbench |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models, PCells and rule decks |
+| KLayout | draws csa_core from the kit's PCells (`layout/csa_core.py`) and runs the kit's DRC decks |
+| Magic and Netgen | extraction and LVS of csa_core, run by `signoff` |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurement code, installed in `.venv` by the Makefile |
 
 ## 4 Use
 
-The test command is `make check`. It runs the tests of the measurement code
-and then `signoff run` on every configuration in `signoff/`. Rows that are not
-met yet are listed in `signoff/pending`, so a run ends SIGNOFF OPEN until they
-are closed.
+The test command is `make check`. It runs the tests of the measurement code,
+draws csa_core (`make gds`), extracts it (`make extract`) and then runs
+`signoff run` on every configuration in `signoff/`. Rows that are not met yet
+are listed in `signoff/pending`, so a run ends SIGNOFF OPEN until they are
+closed.
 
-`make run` simulates the channel at tt in both specification modes, prints the
-peak, the peaking time and ENC, and writes `doc/plots/pulses_tt.png`.
+Every binding row of the channel is judged with the CSA core extracted. Magic
+writes one transistor for each gate finger, which slows every channel bench
+about eight times, so `make extract` merges the parallel fingers
+(`tools/merge_fingers.py`) and both configurations simulate that netlist. The
+sign-off checks it against the schematic and against Magic's own capacitance.
+The other blocks are simulated from their schematics.
+
+The make targets below run outside CI and record their results in `runs/`.
+
+| target | what it does |
+|--------|--------------|
+| `make run` | both specification modes at tt, with peak, peaking time and ENC, and `doc/plots/pulses_tt.png` |
+| `make enc-floor` | the bare input pair through an ideal CR-RC^4 at the worst ENC corners, `runs/enc-floor.md` |
+| `make crossings` | each block's shortest bench at the corner crossings, `runs/crossings.md` |
+| `make layout-plot` | `doc/plots/csa_core_layout.png` from the drawn core |
 
 | folder | content |
 |--------|---------|
 | ip/ | one block a file, and the parents csa and channel |
 | benches/ | one ngspice deck a testbench, fixtures in benches/fixtures/ |
-| tools/ | ENC, pulse and channel measurement, plotting |
-| signoff/ | sign-off configuration, locked limits, open items |
-| tests/ | tests of the measurement code, planted faults |
-| doc/ | design review, design notes, plots |
+| layout/ | the drawing script of csa_core and its plot |
+| tools/ | ENC, pulse and channel measurement, finger merge, floor and crossing runs |
+| signoff/ | sign-off configurations, locked limits, open items |
+| runs/ | recorded results of the sign-off and of the long make targets |
+| tests/ | tests of the measurement code, test inputs, planted faults |
+| doc/ | datasheet, design review, design notes, plots |
