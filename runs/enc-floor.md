@@ -1,6 +1,6 @@
 # ENC floor of the input pair
 
-Written by `make enc-floor` (tools/enc_floor.py running benches/enc_floor.sp in ngspice) on commit c37313c. This file is generated; rerun the target after a change of the pair, its tail or the peaking times.
+Written by `make enc-floor` (tools/enc_floor.py running benches/enc_floor.sp in ngspice) on commit 70a7540. This file is generated; rerun the target after a change of the pair, its tail or the peaking times.
 
 The pair is two sg13_lv_pmos of W 5040 um and L 0.2 um (504 fingers) on an ideal tail of 1.72 mA, with ideal drain sources. Its input noise comes from .noise, its input capacitance from an ac run (1 to 10 MHz) and its gate current adds 2qIg. The detector resistance drives Cdet, Rf is the kit's rhigh string at the corner (4 units in range A, 1.14286 in range B), and the shaper is an ideal CR-RC^4 at the channel's own peaking time for that corner. Figures are in electrons rms.
 
