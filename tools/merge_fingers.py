@@ -79,12 +79,10 @@ def schematic_names(text):
     names, seen = {}, set()
     for line in text.splitlines():
         words = line.split("$")[0].split()
-        key = None
+        name, key = words[0] if words else "", resistor_key(words)
         if len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS_MODELS:
             name, drain, gate, source, body, model, parameters = parse_mos(words)
             key = device_key(model, drain, gate, source, body, value(parameters["l"]))
-        elif resistor_key(words):
-            name, key = words[0], resistor_key(words)
         if key:
             if key in seen:
                 names.pop(key, None)
@@ -92,7 +90,7 @@ def schematic_names(text):
                 names[key] = name
             seen.add(key)
     if not seen:
-        raise MergeError("no MOS device in the schematic")
+        raise MergeError("no MOS device or kit resistor in the schematic")
     return names
 
 
@@ -124,7 +122,7 @@ def merge(text, names=None):
             for field in SUMMED:
                 if field in parameters:
                     group["sums"][swap.get(field, field)] += value(parameters[field])
-        elif resistor_key(words) and resistor_key(words) in (names or {}):
+        elif (names or {}).get(resistor_key(words)):
             kept.append(" ".join([names[resistor_key(words)]] + words[1:]))
         else:
             kept.append(line)
