@@ -11,7 +11,7 @@ GDS      := build/gds/csa_core.gds
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test gds extract layout-plot signoff run enc-floor crossings clean
+.PHONY: all check test gds extract layout-plot signoff run enc-floor crossings enc-sweep sar-sampling clean
 
 all: check
 
@@ -43,11 +43,12 @@ signoff: $(VENV)/.installed extract
 
 check: test signoff
 
-# Main job: both specification modes at tt, with ENC
+# Main job: every mode at tt, with ENC
 # signoff sim exits non-zero while a row is missed, which is no failure here.
+# The plot fails on a missing waveform.
 run: $(VENV)/.installed
-	-signoff sim signoff/channel.toml function enc_a enc_b --corner tt
-	$(PYTHON) tools/plot_pulses.py build/signoff/channel.sim.function+enc_a+enc_b/spec/function/tt doc/plots/pulses_tt.png
+	-signoff sim signoff/channel.toml function window enc_a enc_b --corner tt --samples 0 --out build/run
+	$(PYTHON) tools/plot_pulses.py build/run/spec/window/tt doc/plots/pulses_tt.png
 
 # Floor of the input pair, the detector resistance and Rf, recorded in runs/
 enc-floor: $(VENV)/.installed
@@ -56,6 +57,25 @@ enc-floor: $(VENV)/.installed
 # Block benches at the corner crossings, recorded in runs/
 crossings: $(VENV)/.installed
 	$(PYTHON) tools/crossings.py --out runs/crossings.md
+
+# ENC against detector capacitance at tt, 27 and 85 C, recorded in runs/
+# Missed rows end signoff sim non-zero; a missing point fails enc_sweep.py.
+ENC_CDET_A := 2p,5p,10p,18.5p,30p,40p
+ENC_CDET_B := 5p,10p,20p,30p,40p,50p
+
+enc-sweep: $(VENV)/.installed
+	-signoff sim signoff/channel.toml enc_a --corner tt --at cdet=$(ENC_CDET_A) --samples 0 -j 3 --out build/enc_sweep_a
+	-signoff sim signoff/channel.toml enc_b --corner tt --at cdet=$(ENC_CDET_B) --samples 0 -j 3 --out build/enc_sweep_b
+	$(PYTHON) tools/enc_sweep.py build/enc_sweep_a/spec/values.csv build/enc_sweep_b/spec/values.csv \
+	    --cdet-a $(subst p,,$(ENC_CDET_A)) --cdet-b $(subst p,,$(ENC_CDET_B)) \
+	    --out runs/enc-sweep.md --png doc/plots/enc_vs_cdet.png
+
+# Driver kickback and settling under a 10 MS/s SAR clock, recorded in runs/
+sar-sampling: $(VENV)/.installed
+	signoff sim signoff/channel.toml sar_sampling --corner tt,slow_cold,fast_hot -j 3 --out build/sar_sampling
+	$(PYTHON) tools/sar_sampling.py record build/sar_sampling/spec/sar_sampling/tt \
+	    build/sar_sampling/spec/sar_sampling/slow_cold build/sar_sampling/spec/sar_sampling/fast_hot \
+	    --out runs/sar-sampling.md --png doc/plots/sar_sampling.png
 
 clean:
 	rm -rf build
