@@ -50,6 +50,17 @@ def test_kick_and_its_residual_at_the_peak_sample():
     assert figures["peak_error"] == pytest.approx(residual, rel=0.02)
     assert figures["kick"] == pytest.approx(0.020, rel=0.02)
     assert figures["samples"] == 6
+    assert figures["switch_error"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["driver_error"] == pytest.approx(figures["worst_error"], rel=1e-9)
+
+
+def test_lagging_array_is_the_switch_part():
+    time, out, array, track = clocked_record([0.0] * 9)
+    array = np.where(track > 0.6, out + 0.003, 0.0)
+    figures = sar_sampling.sampling_figures((time, out, array, track), held_record(), TINJ, TPEAK)
+    assert figures["switch_error"] == pytest.approx(0.003, rel=1e-6)
+    assert figures["driver_error"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["peak_error"] == pytest.approx(0.003, rel=1e-6)
 
 
 def test_negative_kick_gives_negative_figures():

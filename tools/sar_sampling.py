@@ -59,11 +59,14 @@ def clock_edges(time, track, rising):
 
 
 def sampling_figures(clocked, held, tinj, tpeak):
-    """Sample error at the peak, worst sample error and largest kickback, V.
+    """Sample errors and the largest kickback, V.
 
-    Sample errors are the array voltage at each opening of the switches less
-    the held-on output at the same time. The kickback is the largest distance
-    of the clocked output from the held-on one over the pulse.
+    A sample error is the array voltage at an opening of the switches less
+    the held-on output at the same time. It splits into the driver's part
+    (its clocked output less the held-on one) and the switch's part (the
+    array less the clocked output, the track-phase settling of the switch and
+    its 1 pF). The kickback is the largest distance of the clocked output
+    from the held-on one over the pulse.
     """
     time, out, array, track = clocked
     held_time, held_out = held[0], held[1]
@@ -79,7 +82,12 @@ def sampling_figures(clocked, held, tinj, tpeak):
 
     # a sample is taken just before the edge, while the switches still conduct
     sample_times = openings - 0.2e-9
-    errors = np.interp(sample_times, time, array) - np.interp(sample_times, held_time, held_out)
+    sampled = np.interp(sample_times, time, array)
+    driven = np.interp(sample_times, time, out)
+    reference = np.interp(sample_times, held_time, held_out)
+    errors = sampled - reference
+    driver_errors = driven - reference
+    switch_errors = sampled - driven
     nearest = int(np.argmin(np.abs(openings - tpeak)))
 
     window = (time > tinj) & (time < tinj + PULSE_SPAN_S)
@@ -87,6 +95,8 @@ def sampling_figures(clocked, held, tinj, tpeak):
     return {
         "peak_error": float(errors[nearest]),
         "worst_error": float(errors[np.argmax(np.abs(errors))]),
+        "driver_error": float(driver_errors[np.argmax(np.abs(driver_errors))]),
+        "switch_error": float(switch_errors[np.argmax(np.abs(switch_errors))]),
         "kick": float(deviation[np.argmax(np.abs(deviation))]),
         "samples": int(openings.size),
     }
@@ -100,6 +110,8 @@ def run_measure(arguments):
         figures = sampling_figures(clocked, held, setting["tinj"], setting["tpeak"])
         print(f"sar_{mode}_peak_error_mv = {figures['peak_error'] * 1e3:.6g}")
         print(f"sar_{mode}_worst_error_mv = {figures['worst_error'] * 1e3:.6g}")
+        print(f"sar_{mode}_driver_error_mv = {figures['driver_error'] * 1e3:.6g}")
+        print(f"sar_{mode}_switch_error_mv = {figures['switch_error'] * 1e3:.6g}")
         print(f"sar_{mode}_kick_mv = {figures['kick'] * 1e3:.6g}")
         print(f"sar_{mode}_samples = {figures['samples']}")
 
@@ -134,15 +146,18 @@ def run_record(arguments):
         "While they are open the array top plates are pulled to vdd/2, so every closing takes back 1 pF",
         "times the output's distance from it. The sample error is the array voltage at an opening less the",
         "output of the same run with the switches held on. The kickback is the largest distance between the",
-        "two outputs over the pulse. One LSB is 1.17 mV (1.2 V differential over 10 bits).",
+        "two outputs over the pulse. The sample error splits into the driver's part (its clocked output less",
+        "the held-on one) and the switch's part (the array less the clocked output), each given at its worst",
+        "sample. One LSB is 1.17 mV (1.2 V differential over 10 bits).",
         "This is a record and no row of the sign-off.",
         "",
-        "| corner | mode | samples | error at peak (mV) | worst sample error (mV) | worst (LSB) | kickback (mV) |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | mode | samples | error at peak (mV) | worst sample error (mV) | worst (LSB) | driver part (mV) | switch part (mV) | kickback (mV) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, mode, figures in rows:
         lines.append(f"| {corner} | {mode.upper()} | {figures['samples']} | {figures['peak_error'] * 1e3:.2f} | "
                      f"{figures['worst_error'] * 1e3:.2f} | {abs(figures['worst_error']) * 1e3 / LSB_MV:.2f} | "
+                     f"{figures['driver_error'] * 1e3:.2f} | {figures['switch_error'] * 1e3:.2f} | "
                      f"{figures['kick'] * 1e3:.1f} |")
     Path(arguments.out).write_text("\n".join(lines) + "\n")
 
