@@ -230,3 +230,18 @@ the design review (0.4 V/V at 1 kHz to 0.9 V/V at 1 MHz at tt) and is covered
 by no row. The first-shaper and biquad outputs reach 0.30 V to 0.36 V a side at
 the range-B full scale against the plan's budget of 0.31 V, while the pulses
 stay inside the SAR window and the linearity rows are met.
+
+Two records were added outside the sign-off, each naming the commit that made
+it, with the CSA core extracted and every other block from its schematic. ENC against
+detector capacitance at tt (``make enc-sweep``, runs/enc-sweep.md) is 837 e at
+18.5 pF in range A and 1402 e at 40 pF in range B at 27 C. Under a 10 MS/s SAR
+clock (``make sar-sampling``, runs/sar-sampling.md) the driver output kicks
+back by 25 mV to 33 mV and the worst sample error is 6.4 to 11.2 LSB, except
+in range B at slow_cold, where the SAR switch's own settling makes it
+34.5 LSB. No row judges either record.
+
+.. image:: plots/enc_vs_cdet.png
+   :width: 60 %
+
+.. image:: plots/sar_sampling.png
+   :width: 60 %

@@ -118,10 +118,12 @@ The make targets below run outside CI and record their results in `runs/`.
 
 | target | what it does |
 |--------|--------------|
-| `make run` | both specification modes at tt, with peak, peaking time and ENC, and `doc/plots/pulses_tt.png` |
+| `make run` | every mode at tt, with peak, peaking time and ENC, and the four full-scale pulses in `doc/plots/pulses_tt.png` |
 | `make enc-floor` | the bare input pair through an ideal CR-RC^4 at the worst ENC corners, `runs/enc-floor.md` |
 | `make crossings` | each block's shortest bench at the corner crossings, `runs/crossings.md` |
 | `make layout-plot` | `doc/plots/csa_core_layout.png` from the drawn core |
+| `make enc-sweep` | ENC against detector capacitance at tt, 27 and 85 C, `runs/enc-sweep.md` and `doc/plots/enc_vs_cdet.png` |
+| `make sar-sampling` | driver kickback and sample errors under a 10 MS/s SAR clock at three corners, `runs/sar-sampling.md` and `doc/plots/sar_sampling.png` |
 
 | folder | content |
 |--------|---------|
