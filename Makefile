@@ -11,7 +11,8 @@ GDS      := build/gds/csa_core.gds
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test gds extract layout-plot signoff run enc-floor crossings enc-sweep sar-sampling clean
+.PHONY: all check test gds extract layout-plot signoff run enc-floor crossings enc-sweep sar-sampling \
+        linearity-sweep pileup clean
 
 all: check
 
@@ -76,6 +77,22 @@ sar-sampling: $(VENV)/.installed
 	$(PYTHON) tools/sar_sampling.py record build/sar_sampling/spec/sar_sampling/tt \
 	    build/sar_sampling/spec/sar_sampling/slow_cold build/sar_sampling/spec/sar_sampling/fast_hot \
 	    --out runs/sar-sampling.md --png doc/plots/sar_sampling.png
+
+# Real-number model records from the model bench's fitted parameters, in runs/
+PARAMS_DIR ?= build/model/spec/model/tt
+PARAMS_A   ?= $(PARAMS_DIR)/params_a.json
+PARAMS_B   ?= $(PARAMS_DIR)/params_b.json
+
+linearity-sweep: $(VENV)/.installed
+	@for file in $(PARAMS_A) $(PARAMS_B); do \
+	    test -f $$file || { echo "$$file is missing; the model bench writes it" >&2; exit 1; }; done
+	$(PYTHON) tools/model_sweeps.py linearity --params-a $(PARAMS_A) --params-b $(PARAMS_B) \
+	    --workdir build/model/sweeps --out runs/linearity-sweep.md --png doc/plots/model_linearity.png
+
+pileup: $(VENV)/.installed
+	@test -f $(PARAMS_B) || { echo "$(PARAMS_B) is missing; the model bench writes it" >&2; exit 1; }
+	$(PYTHON) tools/model_sweeps.py pileup --params $(PARAMS_B) \
+	    --workdir build/model/sweeps --out runs/pileup.md --png doc/plots/model_pileup.png
 
 clean:
 	rm -rf build

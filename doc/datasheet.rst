@@ -22,8 +22,7 @@ Every figure in this datasheet comes from ngspice simulations of the project's
 testbenches with the CSA core taken from its extracted layout (capacitance
 only, parallel fingers merged) and every other block from its schematic
 (SPICE netlists with junction areas and estimated wire loads). The run that
-made each figure is named with it. No figure comes from the real-number model,
-which is not built yet.
+made each figure is named with it. No figure comes from the real-number model.
 
 2 Pins
 ======
@@ -97,7 +96,7 @@ Driver phase margin, SAR load            at least 45 deg  54.0 deg     tt       
 Bias start-up                            at least 1       1            every corner          met
 Function, modes A and B                  2 modes          2            every corner          met
 Power, 1.2 V, 27 C                       at most 4 mW     3.99 mW      tt                    met
-Model against transistors, peak          at most 3 %      none         model not built       open
+Model against transistors, peak          at most 3 %      none         no model bench yet    open
 Sensitivity, range A (stretch)           9 to 11 mV/fC    9.03 mV/fC   slow_cold             met
 Sensitivity, range B (stretch)           1.8 to 2.2 mV/fC 1.794 mV/fC  slow_cold             missed
 Baseline offset, mismatch (stretch)      -20 to 20 mV     -12.0 mV     tt, range B           met
@@ -224,7 +223,9 @@ n-well tied to vdd) is caught by LVS (runs/csa_core-signoff.md).
 
 The rows that are missed and the parts not built yet are listed in
 ``signoff/pending``. Both ENC rows are out of reach within the power row. The
-real-number model, its agreement row and its planted fault are not built yet.
+real-number model is built and described in its design note, while its
+command bench, its agreement row and its planted circuit fault are not built
+yet.
 The crossing misses above are listed. Supply rejection was measured once by
 the design review (0.4 V/V at 1 kHz to 0.9 V/V at 1 MHz at tt) and is covered
 by no row. The first-shaper and biquad outputs reach 0.30 V to 0.36 V a side at

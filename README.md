@@ -66,7 +66,7 @@ margin also from `signoff run signoff/csa_core.toml` on the same commit
 | bias start-up                         | 1                | 1            | every corner               | met          |
 | function, both modes                  | 2 modes          | 2            | every corner               | met          |
 | power, 1.2 V, 27 C                    | 4 mW             | 3.99 mW      | tt                         | met          |
-| model against transistors             | 3 %              | none         | model not built            | open         |
+| model against transistors             | 3 %              | none         | no model bench yet         | open         |
 | sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 9.03 mV/fC   | slow_cold (10.93 fast_hot) | met          |
 | sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.794 mV/fC  | slow_cold (2.166 fast_hot) | missed       |
 | baseline offset, 20 samples (stretch) | 20 mV            | -12.0 mV     | tt, range B                | met          |
@@ -78,8 +78,8 @@ detector resistance and Rf alone give 837 e and 1353 e at fast_hot and 85 C
 four modes, the pole-zero copy offset, the later-stage current and the CSA
 core's saturation margin) are met, and are given in the datasheet
 (`doc/datasheet.rst`) with the crossings of `runs/crossings.md`. The open rows
-and the parts not built yet (the real-number model and its fault) are listed
-in `signoff/pending`. The design review is kept in `doc/design_review.rst`,
+and the parts not built yet (the real-number model's bench and its fault) are
+listed in `signoff/pending`. The design review is kept in `doc/design_review.rst`,
 and each design failure met has a note in `doc/notes/`.
 
 ![Pulses of both modes at tt, CSA core extracted](doc/plots/pulses_tt.png)
@@ -98,6 +98,7 @@ The project needs these tools on the machine:
 | KLayout | draws csa_core from the kit's PCells (`layout/csa_core.py`) and runs the kit's DRC decks |
 | Magic and Netgen | extraction and LVS of csa_core, run by `signoff` |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurement code, installed in `.venv` by the Makefile |
+| Icarus Verilog 13 | the real-number model, its testbenches and its records |
 
 ## 4 Use
 
@@ -124,13 +125,16 @@ The make targets below run outside CI and record their results in `runs/`.
 | `make layout-plot` | `doc/plots/csa_core_layout.png` from the drawn core |
 | `make enc-sweep` | ENC against detector capacitance at tt, 27 and 85 C, `runs/enc-sweep.md` and `doc/plots/enc_vs_cdet.png` |
 | `make sar-sampling` | driver kickback and sample errors under a 10 MS/s SAR clock at three corners, `runs/sar-sampling.md` and `doc/plots/sar_sampling.png` |
+| `make linearity-sweep` | peak against charge of the real-number model in both ranges up to 2.5 times full scale, `runs/linearity-sweep.md` and `doc/plots/model_linearity.png` |
+| `make pileup` | the real-number model under 50 kHz Poisson hits in range B for 10 ms, `runs/pileup.md` and `doc/plots/model_pileup.png` |
 
 | folder | content |
 |--------|---------|
 | ip/ | one block a file, and the parents csa and channel |
 | benches/ | one ngspice deck a testbench, fixtures in benches/fixtures/ |
+| model/ | the real-number model, its run top and its testbenches |
 | layout/ | the drawing script of csa_core and its plot |
-| tools/ | ENC, pulse and channel measurement, finger merge, floor and crossing runs |
+| tools/ | ENC, pulse and channel measurement, finger merge, floor and crossing runs, the model runner and its records |
 | signoff/ | sign-off configurations, locked limits, open items |
 | runs/ | recorded results of the sign-off and of the long make targets |
 | tests/ | tests of the measurement code, test inputs, planted faults |
