@@ -11,7 +11,7 @@ GDS      := build/gds/csa_core.gds
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test gds extract layout-plot signoff run enc-floor crossings enc-sweep sar-sampling clean
+.PHONY: all check test gds extract layout-plot signoff run enc-floor crossings enc-sweep sar-sampling supply clean
 
 all: check
 
@@ -76,6 +76,13 @@ sar-sampling: $(VENV)/.installed
 	$(PYTHON) tools/sar_sampling.py record build/sar_sampling/spec/sar_sampling/tt \
 	    build/sar_sampling/spec/sar_sampling/slow_cold build/sar_sampling/spec/sar_sampling/fast_hot \
 	    --out runs/sar-sampling.md --png doc/plots/sar_sampling.png
+
+# Supply rejection and its split by block at three corners, recorded in runs/
+# The supply row is missed while it stands in signoff/pending, which is no
+# failure here; a missing figure fails supply_record.py.
+supply: $(VENV)/.installed
+	-signoff sim signoff/channel.toml supply supply_paths --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/supply
+	$(PYTHON) tools/supply_record.py build/supply --out runs/supply.md
 
 clean:
 	rm -rf build
