@@ -79,7 +79,7 @@ sar-sampling: $(VENV)/.installed
 
 # Supply rejection and its split by block at three corners, recorded in runs/
 # The supply row is missed while it stands in signoff/pending, which is no
-# failure here; a missing figure fails supply_record.py.
+# failure here. A missing figure fails supply_record.py.
 supply: $(VENV)/.installed
 	-signoff sim signoff/channel.toml supply supply_paths --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/supply
 	$(PYTHON) tools/supply_record.py build/supply --out runs/supply.md

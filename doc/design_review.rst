@@ -204,8 +204,18 @@ severity, what was done and the test or run that covers it.
      - Supply to differential output at tt: 0.42 V/V at 1 kHz and 0.87 V/V
        at 1 MHz in range A, through the baseline string and a path in the CSA.
      - medium
-     - Not fixed. No row covers supply rejection, and the datasheet says so.
-     - not covered
+     - Not fixed. The supply bench of the built channel gives 0.42 V/V at
+       both frequencies in range A at tt, and up to 0.72 V/V over the
+       corners. The split by block (runs/supply.md) gives the driver's
+       baseline string 0.43 V/V at every frequency, and at 1 MHz the CSA
+       core with its bias lines, the shaper1 copy follower and mode line rb
+       up to 0.46, 0.33 and 0.36 V/V. Three attempts in the supply rejection
+       note (a filtered, buffered baseline level, filtered mode lines and
+       follower bodies on their source) reached 0.32 V/V at best at tt and
+       cost driver gain, so none was taken. The row is listed in
+       signoff/pending at 0.723 V/V (slow_cold, range A, 1 MHz).
+     - supply bench and the supply_rejection row (0.1 V/V) at every corner;
+       the supply_paths split (make supply)
    * - V5
      - Mode B at fast_hot. The baseline was +0.585 V, 2.4 sigma of mismatch
        from the window edge.
