@@ -12,7 +12,7 @@ GDS      := build/gds/csa_core.gds
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all check test gds extract layout-plot signoff run enc-floor crossings enc-sweep sar-sampling \
-        linearity-sweep pileup clean
+        supply linearity-sweep pileup clean
 
 all: check
 
@@ -93,6 +93,13 @@ pileup: $(VENV)/.installed
 	@test -f $(PARAMS_B) || { echo "$(PARAMS_B) is missing; the model bench writes it" >&2; exit 1; }
 	$(PYTHON) tools/model_sweeps.py pileup --params $(PARAMS_B) \
 	    --workdir build/model/sweeps --out runs/pileup.md --png doc/plots/model_pileup.png
+
+# Supply rejection and its split by block at three corners, recorded in runs/
+# The supply row is missed while it stands in signoff/pending, which is no
+# failure here. A missing figure fails supply_record.py.
+supply: $(VENV)/.installed
+	-signoff sim signoff/channel.toml supply supply_paths --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/supply
+	$(PYTHON) tools/supply_record.py build/supply --out runs/supply.md
 
 clean:
 	rm -rf build
