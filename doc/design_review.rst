@@ -68,7 +68,9 @@ coverage.
      - Rf switched with Cf so that Rf Cf is 1.5 us in both ranges. CSA swing
        budget of 0.29 V.
      - pileup bench (two full-scale hits 2 us apart, range B, tt); the
-       model's 50 kHz pile-up record is not built yet
+       model's 50 kHz pile-up record (make pileup, runs/pileup.md), with
+       the CSA clip levels that the model bench takes from a swing sweep
+       at each corner
    * - R6
      - Range A at 100 fC, tt and slow_cold. An undegenerated differential
        difference pair in the driver turns off near the peak.

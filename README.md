@@ -43,9 +43,10 @@ corners tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives) and
 fast_hot (ff, 1.32 V, 85 C, bcs passives). Binding rows are judged with the
 CSA core extracted from its layout, and every other block from its schematic.
 Every figure comes from the run `signoff run signoff/channel.toml` on commit
-c37313c, whose table is kept in `runs/channel-signoff.md`, and the CSA loop
+99e73b5, whose table is kept in `runs/channel-signoff.md`, and the CSA loop
 margin also from `signoff run signoff/csa_core.toml` on the same commit
-(`runs/csa_core-signoff.md`). ENC is a .noise estimate.
+(`runs/csa_core-signoff.md`). ENC is a .noise estimate. The model row compares
+the real-number model, fitted in the same run, with the transistors.
 
 | row                                   | limit            | worst figure | where                      | status       |
 |---------------------------------------|------------------|--------------|----------------------------|--------------|
@@ -66,7 +67,7 @@ margin also from `signoff run signoff/csa_core.toml` on the same commit
 | bias start-up                         | 1                | 1            | every corner               | met          |
 | function, both modes                  | 2 modes          | 2            | every corner               | met          |
 | power, 1.2 V, 27 C                    | 4 mW             | 3.99 mW      | tt                         | met          |
-| model against transistors             | 3 %              | none         | no model bench yet         | open         |
+| model against transistors             | 3 %              | 1.44 %       | slow_cold, range A         | met          |
 | sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 9.03 mV/fC   | slow_cold (10.93 fast_hot) | met          |
 | sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.794 mV/fC  | slow_cold (2.166 fast_hot) | missed       |
 | baseline offset, 20 samples (stretch) | 20 mV            | -12.0 mV     | tt, range B                | met          |
@@ -76,13 +77,19 @@ detector resistance and Rf alone give 837 e and 1353 e at fast_hot and 85 C
 (`make enc-floor`, `runs/enc-floor.md`), and the attempts are recorded in
 `doc/notes/enc.rst`. The project's own rows (pile-up, the SAR window in all
 four modes, the pole-zero copy offset, the later-stage current and the CSA
-core's saturation margin) are met, and are given in the datasheet
-(`doc/datasheet.rst`) with the crossings of `runs/crossings.md`. The open rows
-and the parts not built yet (the real-number model's bench and its fault) are
-listed in `signoff/pending`. The design review is kept in `doc/design_review.rst`,
-and each design failure met has a note in `doc/notes/`.
+core's saturation margin) are met. The project's supply row, at most 0.1 V/V
+from vdd to the differential output at 1 kHz and 1 MHz, is missed at every
+corner, worst 0.723 V/V at slow_cold in range A at 1 MHz, after three attempts
+recorded in `doc/notes/supply.rst`. All of these are given in the datasheet
+(`doc/datasheet.rst`) with the crossings of `runs/crossings.md`, the
+real-number model's records and the SAR sampling record. The open rows are
+listed in `signoff/pending`. Both planted circuit faults are caught by the
+run: the driver's tail of 9 units in place of 18 moves the model's peak error
+to 33.1 %, and the polarity decode fault fails the function row. The design
+review is kept in `doc/design_review.rst`, and each design failure met has a
+note in `doc/notes/`.
 
-![Pulses of both modes at tt, CSA core extracted](doc/plots/pulses_tt.png)
+![Pulses of the four mode combinations at tt, CSA core extracted](doc/plots/pulses_tt.png)
 
 ![csa_core layout](doc/plots/csa_core_layout.png)
 
@@ -125,6 +132,7 @@ The make targets below run outside CI and record their results in `runs/`.
 | `make layout-plot` | `doc/plots/csa_core_layout.png` from the drawn core |
 | `make enc-sweep` | ENC against detector capacitance at tt, 27 and 85 C, `runs/enc-sweep.md` and `doc/plots/enc_vs_cdet.png` |
 | `make sar-sampling` | driver kickback and sample errors under a 10 MS/s SAR clock at three corners, `runs/sar-sampling.md` and `doc/plots/sar_sampling.png` |
+| `make supply` | supply to differential output at 1 kHz and 1 MHz in both ranges, and its split by block, at three corners, `runs/supply.md` |
 | `make linearity-sweep` | peak against charge of the real-number model in both ranges up to 2.5 times full scale, `runs/linearity-sweep.md` and `doc/plots/model_linearity.png` |
 | `make pileup` | the real-number model under 50 kHz Poisson hits in range B for 10 ms, `runs/pileup.md` and `doc/plots/model_pileup.png` |
 

@@ -1,6 +1,6 @@
 # Sign-off table of the csa_core configuration
 
-Written by `make signoff` (`signoff run signoff/csa_core.toml`, its spec/table.md), from commit c37313c on 2026-12-22, on the extracted layout of csa_core with its parallel fingers merged. The run ended SIGNOFF PASS: zero DRC errors in the kit's decks, an LVS match, the extraction accepted (pex), the row below, and the planted layout fault caught by LVS. The table is copied unchanged below this paragraph; the run's logs are not kept.
+Written by `signoff run signoff/csa_core.toml` (its spec/table.md), from commit 99e73b5 on 2026-12-22, on the extracted layout of csa_core with its parallel fingers merged. The run ended SIGNOFF PASS: zero DRC errors in the kit's decks, an LVS match, the extraction accepted (pex), the row below, and the planted layout fault caught by LVS. The table is copied unchanged below this paragraph; the run's logs are not kept.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
