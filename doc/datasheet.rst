@@ -259,8 +259,10 @@ The driver's baseline string is switched between vdd and vss, so the
 baseline moves by 0.43 V/V at every frequency. At 1 MHz the CSA core with its
 bias lines (0.20 V/V to 0.44 V/V), the first shaper's copy follower and the
 mode line rb add paths that partly cancel. Three attempts are recorded in
-the design note on supply rejection, and none was taken, because the one that
-brought tt to 0.318 V/V lowered the full-scale peaks by 1 %.
+the design note on supply rejection, and none was taken. The one that
+brought tt to 0.318 V/V also lowered the full-scale peaks at tt by 2.5 %
+(range A) and 1.1 % (range B), which by estimate takes the range-A
+sensitivity at slow_cold under its stretch limit.
 
 Under a 10 MS/s SAR clock (``make sar-sampling``, runs/sar-sampling.md, commit
 f2a599d, CSA core extracted) the driver output kicks back by 25 mV to 33 mV
