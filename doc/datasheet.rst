@@ -65,9 +65,9 @@ series and a step with 1 ns edges across a 1 pF injection capacitor counted
 within that capacitance. Each output is loaded by 1 pF of SAR sampling
 capacitance behind a CMOS sampling switch.
 
-
 The full-scale pulses of the four combinations at tt are shown below (``make
-run`` on commit 99e73b5, CSA core extracted).
+run`` on commit ed755aa, whose circuits are those of the sign-off run, CSA
+core extracted).
 
 .. image:: plots/pulses_tt.png
    :width: 60 %
