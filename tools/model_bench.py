@@ -291,15 +291,11 @@ def run_deck(deck, mode, folder, header, netlist):
     return folder
 
 
-def read_ac_file(path):
-    return enc.read_ac(path)
-
-
 def characterise(mode, folder):
-    frequency, csa = read_ac_file(folder / "ac" / "csa.txt")
+    frequency, csa = enc.read_ac(folder / "ac" / "csa.txt")
     transfers = [csa]
     for name in ("shaper", "biquad", "driver"):
-        other, transfer = read_ac_file(folder / "ac" / f"{name}.txt")
+        other, transfer = enc.read_ac(folder / "ac" / f"{name}.txt")
         if other.shape != frequency.shape or np.any(other != frequency):
             raise BenchError(f"{name}.txt has other frequencies than csa.txt")
         transfers.append(transfer)
@@ -332,7 +328,6 @@ def run_mode(mode, directory, header, netlist):
     folder = directory / mode
     for deck in ("ac", "swing", "pulse"):
         run_deck(f"{deck}.sp", mode, folder / deck, header, netlist)
-    return mode, folder
 
 
 # ------------------------------------------------------------------------------

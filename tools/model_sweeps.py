@@ -239,6 +239,18 @@ def commit_name():
     return result.stdout.strip() or "unknown"
 
 
+def record_head(title, tail=""):
+    """Title and provenance lines that open both records."""
+    command = " ".join(shlex.quote(part) for part in sys.argv)
+    return [
+        f"# {title}",
+        "",
+        f"Written by tools/model_sweeps.py on commit {commit_name()} with `{command}`.",
+        "Every figure comes from the real-number model (model/channel_model.sv under Icarus), not from the",
+        "schematic or the extracted layout." + tail,
+    ]
+
+
 def save_png(figure, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -266,13 +278,7 @@ def run_linearity(arguments):
         else:
             print(f"{mode}_leaves_line_fc = {result['leaves_line_charge'] * 1e15:.4g}")
 
-    command = " ".join(shlex.quote(part) for part in sys.argv)
-    lines = [
-        "# Linearity of the real-number model",
-        "",
-        f"Written by tools/model_sweeps.py on commit {commit_name()} with `{command}`.",
-        "Every figure comes from the real-number model (model/channel_model.sv under Icarus), not from the",
-        "schematic or the extracted layout.",
+    lines = record_head("Linearity of the real-number model") + [
         "",
         f"Each range is one model run with {arguments.points} hits {HIT_SPACING_S * 1e6:g} us apart, from",
         f"{100 * arguments.top / arguments.points:.3g} % to {100 * arguments.top:g} % of full scale in equal steps, "
@@ -365,14 +371,9 @@ def run_pileup(arguments):
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
 
-    command = " ".join(shlex.quote(part) for part in sys.argv)
-    lines = [
-        "# Pile-up of the real-number model at 50 kHz",
-        "",
-        f"Written by tools/model_sweeps.py on commit {commit_name()} with `{command}`.",
-        "Every figure comes from the real-number model (model/channel_model.sv under Icarus), not from the",
-        f"schematic or the extracted layout. The parameter set is {arguments.params} (range B, corner "
-        f"{params.get('corner', 'not given')}).",
+    lines = record_head("Pile-up of the real-number model at 50 kHz",
+                        f" The parameter set is {arguments.params} (range B, corner "
+                        f"{params.get('corner', 'not given')}).") + [
         "",
         f"Hits arrive as a Poisson process of {PILEUP_RATE_HZ / 1e3:g} kHz mean rate from "
         f"{FIRST_HIT_S * 1e6:g} us to {arguments.duration * 1e3:g} ms, with times rounded to the model's step.",

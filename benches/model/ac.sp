@@ -5,7 +5,7 @@ model_ac -- block transfers and CSA noise for the model
 * The tool puts the corner's header, the cell netlist and the mode's
 * parameters (cdet range pol) above these lines, and {root} is the project.
 
-.param charge=0 tinj=200n
+.param tinj=200n
 .include {root}/ip/channel.spice
 .include {root}/benches/fixtures/detector.spice
 .include {root}/benches/fixtures/sar_load.spice

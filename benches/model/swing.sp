@@ -5,7 +5,7 @@ model_swing -- CSA output swing for the model
 * A slow current into the input drives the CSA through its feedback resistor
 * onto both ends of its swing.
 
-.param charge=0 tinj=200n
+.param tinj=200n
 .include {root}/ip/channel.spice
 .include {root}/benches/fixtures/detector.spice
 .include {root}/benches/fixtures/sar_load.spice
