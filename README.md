@@ -45,32 +45,35 @@ CSA core extracted from its layout, and every other block from its schematic.
 Every figure comes from the run `signoff run signoff/channel.toml` on commit
 99e73b5, whose table is kept in `runs/channel-signoff.md`, and the CSA loop
 margin also from `signoff run signoff/csa_core.toml` on the same commit
-(`runs/csa_core-signoff.md`). ENC is a .noise estimate. The model row compares
-the real-number model, fitted in the same run, with the transistors.
+(`runs/csa_core-signoff.md`). ENC is a .noise estimate. In the source column,
+extracted CSA means the CSA core from its extracted layout and every other
+block from its schematic, extracted means csa_core alone from its layout, and
+model, extracted CSA means the real-number model, fitted in the same run,
+against the former.
 
-| row                                   | limit            | worst figure | where                      | status       |
-|---------------------------------------|------------------|--------------|----------------------------|--------------|
-| ENC, range A, 18.5 pF                 | 800 e            | 959 e        | fast_hot, 85 C             | out of reach |
-| ENC, range B, 40 pF                   | 1300 e           | 1585 e       | fast_hot, 85 C             | out of reach |
-| peaking time, range A                 | 128 to 192 ns    | 132.5 ns     | fast_hot (184.5 slow_cold) | met          |
-| peaking time, range B                 | 240 to 360 ns    | 243.5 ns     | fast_hot (352.3 slow_cold) | met          |
-| undershoot, range A                   | 2 %              | 0.91 %       | fast_hot                   | met          |
-| undershoot, range B                   | 2 %              | 0.80 %       | fast_hot                   | met          |
-| undershoot, range A, 20 samples       | 2 %              | 0.74 %       | tt                         | met          |
-| undershoot, range B, 20 samples       | 2 %              | 0.78 %       | tt                         | met          |
-| nonlinearity, range A, 100 fC         | 1 %              | 0.54 %       | slow_cold                  | met          |
-| nonlinearity, range B, 500 fC         | 1 %              | 0.14 %       | fast_hot                   | met          |
-| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 59.4 deg     | slow_cold, 0 pF, range B   | met          |
-| shaper1 phase margin                  | 45 deg           | 60.0 deg     | fast_hot                   | met          |
-| biquad phase margin                   | 45 deg           | 106.3 deg    | fast_hot                   | met          |
-| driver phase margin                   | 45 deg           | 54.0 deg     | tt                         | met          |
-| bias start-up                         | 1                | 1            | every corner               | met          |
-| function, both modes                  | 2 modes          | 2            | every corner               | met          |
-| power, 1.2 V, 27 C                    | 4 mW             | 3.99 mW      | tt                         | met          |
-| model against transistors             | 3 %              | 1.44 %       | slow_cold, range A         | met          |
-| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 9.03 mV/fC   | slow_cold (10.93 fast_hot) | met          |
-| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.794 mV/fC  | slow_cold (2.166 fast_hot) | missed       |
-| baseline offset, 20 samples (stretch) | 20 mV            | -12.0 mV     | tt, range B                | met          |
+| row                                   | limit            | worst figure | where                      | source               | status       |
+|---------------------------------------|------------------|--------------|----------------------------|----------------------|--------------|
+| ENC, range A, 18.5 pF                 | 800 e            | 959 e        | fast_hot, 85 C             | extracted CSA        | out of reach |
+| ENC, range B, 40 pF                   | 1300 e           | 1585 e       | fast_hot, 85 C             | extracted CSA        | out of reach |
+| peaking time, range A                 | 128 to 192 ns    | 132.5 ns     | fast_hot (184.5 slow_cold) | extracted CSA        | met          |
+| peaking time, range B                 | 240 to 360 ns    | 243.5 ns     | fast_hot (352.3 slow_cold) | extracted CSA        | met          |
+| undershoot, range A                   | 2 %              | 0.91 %       | fast_hot                   | extracted CSA        | met          |
+| undershoot, range B                   | 2 %              | 0.80 %       | fast_hot                   | extracted CSA        | met          |
+| undershoot, range A, 20 samples       | 2 %              | 0.74 %       | tt                         | extracted CSA        | met          |
+| undershoot, range B, 20 samples       | 2 %              | 0.78 %       | tt                         | extracted CSA        | met          |
+| nonlinearity, range A, 100 fC         | 1 %              | 0.54 %       | slow_cold                  | extracted CSA        | met          |
+| nonlinearity, range B, 500 fC         | 1 %              | 0.14 %       | fast_hot                   | extracted CSA        | met          |
+| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 59.4 deg     | slow_cold, 0 pF, range B   | extracted            | met          |
+| shaper1 phase margin                  | 45 deg           | 60.0 deg     | fast_hot                   | extracted CSA        | met          |
+| biquad phase margin                   | 45 deg           | 106.3 deg    | fast_hot                   | extracted CSA        | met          |
+| driver phase margin                   | 45 deg           | 54.0 deg     | tt                         | extracted CSA        | met          |
+| bias start-up                         | 1                | 1            | every corner               | extracted CSA        | met          |
+| function, both modes                  | 2 modes          | 2            | every corner               | extracted CSA        | met          |
+| power, 1.2 V, 27 C                    | 4 mW             | 3.99 mW      | tt                         | extracted CSA        | met          |
+| model against transistors             | 3 %              | 1.44 %       | slow_cold, range A         | model, extracted CSA | met          |
+| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 9.03 mV/fC   | slow_cold (10.93 fast_hot) | extracted CSA        | met          |
+| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.794 mV/fC  | slow_cold (2.166 fast_hot) | extracted CSA        | missed       |
+| baseline offset, 20 samples (stretch) | 20 mV            | -12.0 mV     | tt, range B                | extracted CSA        | met          |
 
 Both ENC rows are out of reach within the power row: the input pair, the
 detector resistance and Rf alone give 837 e and 1353 e at fast_hot and 85 C
