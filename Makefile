@@ -18,7 +18,7 @@ all: check
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --only-binary=:all: -r requirements.txt
 	touch $@
 
 test: $(VENV)/.installed

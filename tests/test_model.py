@@ -35,24 +35,41 @@ def run_testbench(top, source_dir, workdir):
 
 
 def scipy_pulse(p, charge, time):
-    """Continuous response of the same cascade to a charge at time zero."""
-    tau_f = p["csa_tau_feedback_s"]
-    w0 = 2 * np.pi * p["biquad_f0_hz"]
+    """Continuous response of the same cascade to a charge at time zero.
+
+    The reference is built stage by stage as zeros, poles and gain with time in
+    microseconds, so its poles lie between 0.1 and 200 per us. The same cascade
+    as one polynomial in seconds spans coefficients from 1e-68 to 1, and newer
+    scipy releases turn that into an impulse response that is off by orders of
+    magnitude.
+    """
+    us = 1e6
+    tau = {name: p[name] * us for name in ("csa_tau_feedback_s", "csa_tau_rise_s", "pz_tau_zero_s",
+                                          "pz_tau_pole_s", "shaper1_tau_s", "biquad_tau_s",
+                                          "driver_tau_s", "driver_tau2_s")}
+    w0 = 2 * np.pi * p["biquad_f0_hz"] / us
+    q = p["biquad_q"]
+    # Each stage as (zeros, poles, gain) in 1/us. A pole a (or zero) with a time
+    # constant tau is at -1/tau, and the stage's gain is what keeps its DC gain.
     stages = [
-        ([p["csa_gain_v_per_c"] * tau_f], [tau_f, 1.0]),
-        ([1.0], [p["csa_tau_rise_s"], 1.0]),
-        ([p["pz_tau_zero_s"], 1.0], [p["pz_tau_pole_s"], 1.0]),
-        ([p["shaper1_gain"]], [p["shaper1_tau_s"], 1.0]),
-        ([p["biquad_gain"]], [1 / w0**2, 1 / (w0 * p["biquad_q"]), 1.0]),
-        ([1.0], [p["biquad_tau_s"], 1.0]),
-        ([p["driver_gain"]], [p["driver_tau_s"], 1.0]),
-        ([1.0], [p["driver_tau2_s"], 1.0]),
+        # CSA: csa_gain_v_per_c per coulomb, with its feedback decay
+        ([], [-1 / tau["csa_tau_feedback_s"]], p["csa_gain_v_per_c"]),
+        ([], [-1 / tau["csa_tau_rise_s"]], 1 / tau["csa_tau_rise_s"]),
+        ([-1 / tau["pz_tau_zero_s"]], [-1 / tau["pz_tau_pole_s"]], tau["pz_tau_zero_s"] / tau["pz_tau_pole_s"]),
+        ([], [-1 / tau["shaper1_tau_s"]], p["shaper1_gain"] / tau["shaper1_tau_s"]),
+        ([], list(np.roots([1.0, w0 / q, w0**2])), p["biquad_gain"] * w0**2),
+        ([], [-1 / tau["biquad_tau_s"]], 1 / tau["biquad_tau_s"]),
+        ([], [-1 / tau["driver_tau_s"]], p["driver_gain"] / tau["driver_tau_s"]),
+        ([], [-1 / tau["driver_tau2_s"]], 1 / tau["driver_tau2_s"]),
     ]
-    numerator, denominator = np.array([1.0]), np.array([1.0])
-    for stage_numerator, stage_denominator in stages:
-        numerator = np.polymul(numerator, stage_numerator)
-        denominator = np.polymul(denominator, stage_denominator)
-    _, response = signal.impulse((numerator, denominator), T=time)
+    zeros, poles, gain = [], [], 1.0
+    for stage_zeros, stage_poles, stage_gain in stages:
+        zeros += stage_zeros
+        poles += stage_poles
+        gain *= stage_gain
+    # The first stage has the CSA's charge gain, so the response to a unit
+    # charge at time zero is the impulse response itself, in volts.
+    _, response = signal.impulse((zeros, poles, gain), T=time * us)
     return charge * response
 
 
