@@ -44,12 +44,24 @@ signoff: $(VENV)/.installed extract
 
 check: test signoff
 
-# Main job: every mode at tt, with ENC
-# signoff sim exits non-zero while a row is missed, which is no failure here.
+# Main job: the four combinations of range and pol at tt, and ENC of the two
+# modes at 27 and 85 C, with the CSA core extracted from its layout.
+# signoff sim exits non-zero while a row such as enc_a is missed, so its output
+# goes to build/run.log and tools/run_table.py decides success from the
+# figures: it prints the table, and exits non-zero with the reason when a
+# figure is missing.
 # The plot fails on a missing waveform.
-run: $(VENV)/.installed
-	-signoff sim signoff/channel.toml function window enc_a enc_b --corner tt --samples 0 --out build/run
-	$(PYTHON) tools/plot_pulses.py build/run/spec/window/tt doc/plots/pulses_tt.png
+RUN_BENCHES := function window enc_a enc_b
+RUN_JOBS    ?= 3
+
+run: $(VENV)/.installed extract
+	@rm -rf build/run build/run.log
+	@echo "signoff sim $(RUN_BENCHES) at tt, $(RUN_JOBS) at a time (about 2 minutes), output in build/run.log"
+	@signoff sim signoff/channel.toml $(RUN_BENCHES) --corner tt --samples 0 -j $(RUN_JOBS) --out build/run \
+	    > build/run.log 2>&1 || true
+	@$(PYTHON) tools/run_table.py build/run --corner tt --log build/run.log
+	@$(PYTHON) tools/plot_pulses.py build/run/spec/window/tt doc/plots/pulses_tt.png
+	@echo "pulses of the four combinations: doc/plots/pulses_tt.png"
 
 # Floor of the input pair, the detector resistance and Rf, recorded in runs/
 enc-floor: $(VENV)/.installed

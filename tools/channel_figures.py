@@ -108,6 +108,13 @@ COMBINATIONS = {
     "b_pos": -1,
     "b_neg": +1,
 }
+# Full-scale charge of each combination as window.sp injects it, in fC
+WINDOW_CHARGE_FC = {
+    "a_neg": -100,
+    "a_pos": +100,
+    "b_pos": +500,
+    "b_neg": -500,
+}
 
 
 def window_margin(time, value, t0, sign):
@@ -125,11 +132,18 @@ def run_window(arguments):
         time, value = records[name]
         try:
             margin = window_margin(time, value, arguments.t0, sign)
+            shape = enc.measure_pulse(time, value, arguments.t0, sign)
         except enc.MeasureError as error:
             print(f"mode {name} fails: {error}", file=sys.stderr)
             margin = None
         if margin is not None:
             print(f"window_{name}_margin_mv = {margin * 1e3:.6g}")
+            # Pulse of the combination, for the table of make run
+            print(f"window_{name}_peak_mv = {shape['peak'] * 1e3:.6g}")
+            print(f"window_{name}_peaking_ns = {shape['peaking'] * 1e9:.6g}")
+            print(f"window_{name}_baseline_mv = {shape['baseline'] * 1e3:.6g}")
+            print(f"window_{name}_sensitivity_mv_per_fc = "
+                  f"{shape['peak'] * 1e3 / abs(WINDOW_CHARGE_FC[name]):.6g}")
             least = margin if least is None else min(least, margin)
             if margin > 0:
                 good += 1
@@ -307,7 +321,7 @@ def main(argv=None):
     command.add_argument("--t0", type=float, required=True)
     command.set_defaults(run=run_function)
 
-    command = commands.add_parser("window", help="combinations_ok from the four window_*.txt")
+    command = commands.add_parser("window", help="combinations_ok and each pulse from the four window_*.txt")
     command.add_argument("--dir", required=True)
     command.add_argument("--t0", type=float, required=True)
     command.set_defaults(run=run_window)
