@@ -8,6 +8,60 @@ noise charge (ENC). Two ranges are selected by pins: range A gives 10 mV/fC at
 160 ns peaking for negative charge on 18.5 pF, and range B gives 2 mV/fC at
 300 ns for positive charge on 40 pF.
 
+## Getting started
+
+The tools of section 3 must be on the PATH and the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`). The Makefile makes `.venv` itself, from
+Python 3.11 or 3.13, with the exact versions of `requirements.txt`.
+
+| command | what it prints | time on 8 cores |
+|---------|----------------|-----------------|
+| `make run` | the table below; it also writes `doc/plots/pulses_tt.png` | about 3 minutes from a fresh clone (183 s measured, 130 s of it simulation) |
+| `make check` | the tests' summary, then each configuration's sign-off table and verdict, SIGNOFF OPEN while `signoff/pending` has rows | about 15 minutes |
+
+`make run` makes the venv, draws and extracts csa_core (`make gds`,
+`make extract`), and runs the benches function, window, enc_a and enc_b at tt,
+three at a time (`-j 3`, set by `RUN_JOBS`), with the simulator's output in
+`build/run.log` and the runs in `build/run/spec/`. `tools/run_table.py` then
+prints:
+
+```
+make run: corner tt (tt devices, 1.20 V, 27 C)
+netlist: CSA core (csa_core) extracted from its layout, every other block (bias, csa_bias, shaper1, biquad, driver) from its schematic
+
+range, pol               charge                   peak   peaking   sensitivity   baseline
+A, 0 (negative), mode A  -100 fC on 18.5 pF  1002.5 mV  155.6 ns  10.025 mV/fC  -504.5 mV
+A, 1 (positive)          +100 fC on 18.5 pF  1011.4 mV  155.6 ns  10.114 mV/fC  +504.7 mV
+B, 0 (negative)          -500 fC on 40 pF     982.3 mV  293.3 ns   1.965 mV/fC  -502.9 mV
+B, 1 (positive), mode B  +500 fC on 40 pF     988.5 mV  292.3 ns   1.977 mV/fC  +506.0 mV
+sensitivity is the full-scale peak over its charge; baseline is outp - outn at rest
+
+ENC, .noise estimate                         27 C    85 C
+mode A: range A, negative charge, 18.5 pF   837 e   923 e
+mode B: range B, positive charge, 40 pF    1402 e  1574 e
+
+function: 2 of 2 modes correct; SAR window: 4 of 4 combinations inside
+```
+
+It exits 0 when every figure is there, both modes and all four combinations
+are good and every run simulated the extracted core; otherwise it gives the
+reason, such as each missing figure, and exits 1. It judges no limit: ENC is above its row at tt
+too (section 2).
+
+One bench at one corner, with the venv's python3 for its post script and the
+extraction of `make extract` (or `--schematic` for the drawn core's schematic):
+
+```
+. .venv/bin/activate
+signoff sim signoff/channel.toml pulse_a --corner slow_cold --samples 0 --out build/pulse_a
+```
+
+It prints the bench's figures and its rows (`pulse_a slow_cold:
+peaking_ns=184.48, peak_mv=902.12, undershoot_pct=0.52899`, about 40 s), and
+leaves `build/pulse_a/spec/values.csv`, `table.md` and the run folder
+`pulse_a/slow_cold/` with its deck, logs and waveforms. `signoff help spec`
+tells the rest; the benches are listed in `signoff/channel.toml`.
+
 ## 1 Block diagram
 
 ```
