@@ -28,17 +28,27 @@ def test_parallel_fingers_become_one_device():
     assert (fingers, count) == (6, 3)
     nets, parameters = merged["X0"]
     assert nets == ["tail", "in", "da", "tail"]
-    assert parameters["w"] == "20u"
-    assert parameters["ng"] == "2"
+    assert (parameters["w"], parameters["ng"], parameters["m"]) == ("10u", "1", "2")
 
 
-def test_junctions_follow_the_finger_orientation():
+def test_junctions_are_per_finger_and_follow_its_orientation():
     merged = devices(merge_fingers.merge(CASE.read_text())[0])
     # X1 is drawn drain-first, so its 1.9p drain joins X0's 1.9p source side
     parameters = merged["X0"][1]
-    assert merge_fingers.value(parameters["ad"]) == pytest.approx(6.8e-12)
-    assert merge_fingers.value(parameters["as"]) == pytest.approx(3.8e-12)
-    assert merge_fingers.value(parameters["pd"]) == pytest.approx(41.36e-6)
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx(3.4e-12)
+    assert merge_fingers.value(parameters["as"]) == pytest.approx(1.9e-12)
+    assert merge_fingers.value(parameters["pd"]) == pytest.approx(20.68e-6)
+    assert merge_fingers.value(parameters["ps"]) == pytest.approx(10.38e-6)
+
+
+def test_unequal_junctions_are_averaged_over_the_group():
+    # X4 (drain db) is X2 (drain tail) turned round, with its own junctions
+    parameters = devices(merge_fingers.merge(CASE.read_text())[0])["X2"][1]
+    assert (parameters["w"], parameters["ng"], parameters["m"]) == ("10u", "1", "2")
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx(1.7e-12)
+    assert merge_fingers.value(parameters["as"]) == pytest.approx(1.2e-12)
+    assert merge_fingers.value(parameters["pd"]) == pytest.approx(10.34e-6)
+    assert merge_fingers.value(parameters["ps"]) == pytest.approx(6.19e-6)
 
 
 def test_orientation_order_does_not_matter():
@@ -48,15 +58,15 @@ def test_orientation_order_does_not_matter():
     second = next(index for index, line in enumerate(lines) if line.startswith("X1 "))
     lines[first], lines[second] = lines[second], lines[first]
     parameters = devices(merge_fingers.merge("\n".join(lines))[0])["X1"][1]
-    assert merge_fingers.value(parameters["ad"]) == pytest.approx(3.8e-12)
-    assert merge_fingers.value(parameters["as"]) == pytest.approx(6.8e-12)
+    assert merge_fingers.value(parameters["ad"]) == pytest.approx(1.9e-12)
+    assert merge_fingers.value(parameters["as"]) == pytest.approx(3.4e-12)
 
 
 def test_other_gate_or_length_stays_apart():
     merged = devices(merge_fingers.merge(CASE.read_text())[0])
-    assert merged["X2"][1]["w"] == "20u"
+    assert merged["X2"][1]["m"] == "2"
     assert merged["X5"][1]["l"] == "0.4u"
-    assert merged["X5"][1]["ng"] == "1"
+    assert (merged["X5"][1]["w"], merged["X5"][1]["ng"], merged["X5"][1]["m"]) == ("10u", "1", "1")
 
 
 def test_tied_dummy_is_dropped_and_other_lines_kept():
@@ -70,6 +80,19 @@ def test_tied_dummy_is_dropped_and_other_lines_kept():
 def test_garbled_number_fails():
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge(CASE.read_text().replace("w=10u l=0.2u pre", "w=10uu l=0.2u pre", 1))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X1 da in tail tail sg13_lv_pmos", "X1 da in tail sg13_lv_pmos"),
+    (" w=10u l=0.2u pre", " w 10u l=0.2u pre"),
+    ("l=0.2u pre_layout=0\nX1", "l=0.2u pre_layout=0\n+ m=2\nX1"),
+    ("w=10u l=0.2u pre", "w=10u l=0.2u ng=2 pre"),
+])
+def test_garbled_mos_line_fails(old, new):
+    text = CASE.read_text()
+    assert old in text
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(text.replace(old, new, 1))
 
 
 def test_missing_width_fails():

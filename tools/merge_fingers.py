@@ -7,8 +7,11 @@
 Magic writes one transistor a gate finger, so the extracted csa_core has about
 a thousand PSP instances where its schematic has twenty. Fingers with the same
 model, gate, body, length and pair of source and drain nets (in either order)
-become one instance with w, the junction areas and the perimeters summed and
-ng the number of fingers. A device whose four terminals are one net (a tied
+become one instance of one finger's width, junction areas and perimeters
+(their sums over the group divided by the count) with ng=1 and m the number of
+fingers. Written as w=W ng=N instead, the kit's model would keep its outer
+fringe (cfrw/ng) once for the whole device and lose most of the gate-drain
+capacitance of a wide pair. A device whose four terminals are one net (a tied
 dummy) is dropped, because each of its junctions is shorted. Every other line,
 the wiring capacitors included, is kept as it is.
 
@@ -102,10 +105,20 @@ def merge(text, names=None):
     groups = OrderedDict()
     kept = []
     fingers = 0
+    after_mos = False
     for line in lines:
         words = line.split()
-        if len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS_MODELS:
+        if words and words[0][0] in "Xx" and any(word in MOS_MODELS for word in words) \
+                and not (len(words) >= 6 and words[5] in MOS_MODELS):
+            raise MergeError(f"unreadable MOS line {line!r}")
+        if line.lstrip().startswith("+") and after_mos:
+            raise MergeError(f"continuation of a MOS line: {line!r}")
+        after_mos = len(words) >= 6 and words[0][0] in "Xx" and words[5] in MOS_MODELS
+        if after_mos:
             name, drain, gate, source, body, model, parameters = parse_mos(words)
+            for key in ("ng", "m"):
+                if value(parameters.get(key, "1")) != 1.0:
+                    raise MergeError(f"{name}: {key}={parameters[key]}, where Magic writes one finger a line")
             fingers += 1
             if drain == gate == source == body:
                 continue
@@ -134,13 +147,15 @@ def merge(text, names=None):
             continue
         group = groups[item]
         model, gate, body = item[0], item[1], item[2]
+        count = group["count"]
         parameters = OrderedDict(group["parameters"])
         for field in SUMMED:
             if field in parameters:
                 unit = "p" if field in ("ad", "as") else "u"
                 scale = 1e-12 if unit == "p" else 1e-6
-                parameters[field] = f"{group['sums'][field] / scale:.6g}{unit}"
-        parameters["ng"] = str(group["count"])
+                parameters[field] = f"{group['sums'][field] / count / scale:.6g}{unit}"
+        parameters["ng"] = "1"
+        parameters["m"] = str(count)
         out.append(" ".join([group["name"], group["drain"], gate, group["source"], body, model] +
                             [f"{key}={text}" for key, text in parameters.items()]))
     return "\n".join(out) + "\n", fingers, len(groups)
