@@ -11,8 +11,8 @@ GDS      := build/gds/csa_core.gds
 # The post scripts of the benches call python3, which must be the one with numpy.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all check test gds extract layout-plot signoff run enc-floor crossings enc-sweep sar-sampling \
-        supply linearity-sweep pileup clean
+.PHONY: all check test gds extract layout-plot signoff run enc-floor prelayout-bound crossings enc-sweep \
+        sar-sampling supply linearity-sweep pileup clean
 
 all: check
 
@@ -31,7 +31,9 @@ build/gds/%.gds: layout/%.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 # Magic's extraction has one transistor a finger, which slows every channel
-# bench about eight times, so the sign-off simulates it with parallel fingers merged.
+# bench about eight times, so the sign-off simulates it with parallel fingers
+# merged (w/N, ng=1, m=N). -D csa_core_netlist=build/extracted/csa_core.spice
+# runs a channel bench on Magic's own netlist instead.
 extract: $(VENV)/.installed gds
 	signoff extract signoff/csa_core.toml csa_core -D merged=
 	$(PYTHON) tools/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core.merged.spice --schematic ip/csa_core.spice
@@ -51,9 +53,28 @@ run: $(VENV)/.installed
 	-signoff sim signoff/channel.toml function window enc_a enc_b --corner tt --samples 0 --out build/run
 	$(PYTHON) tools/plot_pulses.py build/run/spec/window/tt doc/plots/pulses_tt.png
 
-# Floor of the input pair, the detector resistance and Rf, recorded in runs/
-enc-floor: $(VENV)/.installed
-	$(PYTHON) tools/enc_floor.py --out runs/enc-floor.md
+# Floor of the input pair, its sinks and loads, the detector resistance and Rf
+# at the channel's own currents, recorded in runs/. Missed rows end signoff sim
+# non-zero; a missing peaking time fails enc_floor.py.
+LOCKED_CORNERS := tt,slow_cold,fast_hot,fast_hot_low
+
+enc-floor: $(VENV)/.installed extract
+	-signoff sim signoff/channel.toml pulse_a pulse_b --corner $(LOCKED_CORNERS) --at temp=27,85 \
+	    --samples 0 -j 3 --out build/enc_floor/pulse
+	$(PYTHON) tools/enc_floor.py --peaking build/enc_floor/pulse/spec/values.csv --out runs/enc-floor.md
+
+# ENC rows and the CSA loop on the extraction and again with pre_layout=1 on
+# every csa_core MOS, recorded in runs/. A missing figure fails prelayout_bound.py.
+PRELAYOUT_NETLIST := build/extracted/csa_core.prelayout.spice
+
+prelayout-bound: $(VENV)/.installed extract
+	$(PYTHON) tools/prelayout_bound.py prepare build/extracted/csa_core.merged.spice $(PRELAYOUT_NETLIST)
+	-signoff sim signoff/channel.toml enc_a enc_b loop_csa --corner $(LOCKED_CORNERS) --samples 0 -j 3 \
+	    --out build/prelayout/extracted
+	-signoff sim signoff/channel.toml enc_a enc_b loop_csa --corner $(LOCKED_CORNERS) --samples 0 -j 3 \
+	    -D csa_core_netlist=$(PRELAYOUT_NETLIST) --out build/prelayout/bound
+	$(PYTHON) tools/prelayout_bound.py record build/prelayout/extracted build/prelayout/bound \
+	    --out runs/prelayout-bound.md
 
 # Block benches at the corner crossings, recorded in runs/
 crossings: $(VENV)/.installed

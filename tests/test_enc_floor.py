@@ -105,3 +105,97 @@ def test_garbled_printed_value_fails():
 def test_missing_noise_file_fails(tmp_path):
     with pytest.raises(enc.MeasureError):
         enc.read_noise(tmp_path / "input_noise.txt")
+
+
+# ------------------------------------------------------------------------------
+# Sinks, loads and the channel's inputs
+# ------------------------------------------------------------------------------
+
+def test_sinks_and_loads_add_in_quadrature():
+    case = ("A", "tt", "typ", 1.2, 27, "A", 18.5e-12, 0.5e-12, TP)
+    bare = enc_floor.floor_parts(FREQUENCY, SERIES, 0.0, 4e-12, 1e99, case)
+    full = enc_floor.floor_parts(FREQUENCY, SERIES, 0.0, 4e-12, 1e99, case, 0.5 * SERIES, 0.25 * SERIES)
+    assert full["sinks"] == pytest.approx(0.5 * bare["pair"], rel=1e-9)
+    assert full["loads"] == pytest.approx(0.25 * bare["pair"], rel=1e-9)
+    assert full["floor"] == pytest.approx(math.hypot(bare["floor"], full["sinks"], full["loads"]), rel=1e-9)
+
+
+def raw_vectors(gain=4.0):
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum", "onoise_n.xmin.nsg13_lv_pmos",
+             "onoise_n.xmin.nsg13_lv_pmos_flicker", "onoise_n.xmref.nsg13_lv_pmos",
+             "onoise_n.xmsx.nsg13_lv_nmos", "onoise_rsx", "onoise_rsx_thermal", "onoise_n.xmlx.nsg13_lv_pmos"]
+    frequency = np.logspace(2, 9, 15)
+    pair, sink, resistor, load = 3e-9, 2e-9, 1e-9, 1.5e-9
+    output = math.sqrt(2 * pair ** 2 + sink ** 2 + resistor ** 2 + load ** 2)
+    columns = [frequency, np.full(15, output / gain), np.full(15, output), np.full(15, pair),
+               np.full(15, 0.5 * pair), np.full(15, pair), np.full(15, sink), np.full(15, resistor),
+               np.full(15, resistor), np.full(15, load)]
+    return names, np.column_stack(columns)
+
+
+def test_device_groups_are_referred_to_the_input():
+    densities = enc_floor.group_densities(*raw_vectors())
+    assert densities["pair"][0] == pytest.approx(math.sqrt(2) * 3e-9 / 4.0, rel=1e-9)
+    assert densities["sinks"][0] == pytest.approx(math.sqrt(5) * 1e-9 / 4.0, rel=1e-9)
+    assert densities["loads"][0] == pytest.approx(1.5e-9 / 4.0, rel=1e-9)
+
+
+def test_device_groups_short_of_the_total_fail():
+    names, values = raw_vectors()
+    values[:, names.index("onoise_n.xmsx.nsg13_lv_nmos")] = 0.0
+    with pytest.raises(enc.MeasureError):
+        enc_floor.group_densities(names, values)
+
+
+def test_raw_without_input_noise_fails():
+    names, values = raw_vectors()
+    names[1] = "inoise_other"
+    with pytest.raises(enc.MeasureError):
+        enc_floor.group_densities(names, values)
+
+
+def peaking_file(tmp_path, skip=None):
+    lines = ["row,where,value,unit,netlist"]
+    for corner, *_ in enc_floor.CORNERS:
+        for temp in enc_floor.TEMPS:
+            lines.append(f"peaking_a,{corner} temp={temp}.0,{150 + temp / 10},ns,schematic")
+            lines.append(f"peaking_b,{corner} temp={temp}.0,{280 + temp / 10},ns,schematic")
+    lines = [line for line in lines if line != skip]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines + ["undershoot_a,tt,0.8,%,schematic"]) + "\n")
+    return path
+
+
+def test_peaking_times_by_range_corner_and_temperature(tmp_path):
+    times = enc_floor.read_peaking(peaking_file(tmp_path))
+    assert times[("A", "fast_hot_low", 85)] == pytest.approx(158.5e-9)
+    assert times[("B", "tt", 27)] == pytest.approx(282.7e-9)
+
+
+def test_missing_peaking_time_fails(tmp_path):
+    with pytest.raises(enc.MeasureError):
+        enc_floor.read_peaking(peaking_file(tmp_path, skip="peaking_b,slow_cold temp=85.0,288.5,ns,schematic"))
+
+
+def test_garbled_peaking_time_fails(tmp_path):
+    path = peaking_file(tmp_path)
+    path.write_text(path.read_text().replace("158.5", "15x.5"))
+    with pytest.raises(enc.MeasureError):
+        enc_floor.read_peaking(path)
+
+
+def operating(load_margin=0.09):
+    point = {"sink_drop_v": 0.2, "sink_margin_v": 0.08, "sink_current_a": 1.15e-3,
+             "load_margin_v": load_margin, "load_current_a": 0.25e-3}
+    return {("tt", 27): dict(point, sink_margin_v=0.0), ("fast_hot_low", 85): point}
+
+
+def test_degeneration_takes_the_margin_at_the_lowest_supply():
+    sink, load = enc_floor.degeneration(operating())
+    assert sink == pytest.approx(0.23 / 1.15e-3)
+    assert load == pytest.approx(0.04 / 0.25e-3)
+
+
+def test_degeneration_with_no_headroom_fails():
+    with pytest.raises(enc.MeasureError):
+        enc_floor.degeneration(operating(load_margin=0.03))
