@@ -224,11 +224,13 @@ bias               20       165
 reference filter   30       92
 =================  =======  =======
 
-The extracted core gives less noise than its schematic. Before the
-re-centre, enc_a at tt and 27 C was 848 e with the core extracted and 909 e
-on the schematic (layout note), and at fast_hot and 85 C the booster share
-was 362 e against 468 e. The cause was not found. The merged netlist carries
-Magic's junction areas in place of the kit's estimates.
+The extracted core gave less noise than its schematic. Before the re-centre,
+enc_a at tt and 27 C was 848 e with the core extracted and 909 e on the
+schematic (layout note), and at fast_hot and 85 C the booster share was 362 e
+against 468 e. Both causes lie in the simulated extraction rather than the
+circuit. They are given in the sections on the merged extraction and on the
+pre_layout bound below, and the figures of this attempt were taken before
+either was known.
 
 Two trials were run on the schematic at the same supply current and not
 taken into the design:
@@ -247,12 +249,126 @@ taken into the design:
   already at 0.30 V to 0.33 V a side, above the 0.31 V budget (range-B gain
   split note).
 
-The floor of the pair, the detector resistance and Rf alone, run by `make
-enc-floor` at the same tail (1.72 mA), pair (5040/0.2 um) and peaking times
-(runs/enc-floor.md), is 837 e in range A and 1353 e in range B at fast_hot
-and 85 C. Both are above their limits before any other source, and a 1.5 to
-2.2 times larger pair changes them by less than 30 e. Only a tail of about
-2.3 mA brings range A under 800 e (776 e), which the power row (3.99 mW of
-4 mW at tt now) cannot carry with the later stages. Both ENC rows are
-therefore out of reach with this architecture within the power row. They
-stay in signoff/pending with their best figures, 959 e and 1585 e.
+Merged extraction
+-----------------
+
+Magic writes one transistor a gate finger, and tools/merge_fingers.py merges
+the parallel fingers for speed. It wrote each group of N fingers as w = W
+with ng = N. The kit's outer fringe capacitance is cfrw/ng, so a merged
+device kept one finger's fringe for the whole device, and the 5040 um input
+pair lost about 0.5 pF of gate-drain capacitance. That capacitance is the path
+by which the booster's noise reaches the input, so the merged core read low.
+enc_a at tt and 27 C was 837 e on that merge.
+
+Fix: each group is written as one finger (w = W/N, ng = 1) with m = N, and
+the junction areas and perimeters are divided by N, so every per-finger term
+of the model is kept. The kit's sg13_lv devices are subcircuit wrappers, so
+m was checked on them first. In a throwaway ngspice deck at tt (not kept in
+the project), a 10/0.2 um sg13_lv_nmos with m = 2 drew 1.07369 mA against
+0.536846 mA with m = 1, and a sg13_lv_pmos of the same size 196.594 uA
+against 98.2970 uA, both twice to six digits at a gate drive of 0.6 V and
+1.2 V across the device. The netgen comparison that signoff sim makes of the
+merged netlist against the schematic still matches uniquely.
+
+The merged netlist was then run against Magic's own per-finger netlist
+(build/extracted/csa_core.spice, left by `make extract`) through the
+csa_core_netlist variable of the channel configuration::
+
+    signoff sim signoff/channel.toml enc_a --corner tt --samples 0 -j 1 --out build/g1_merged
+    signoff sim signoff/channel.toml enc_a --corner tt --samples 0 -j 2 \
+        -D csa_core_netlist=build/extracted/csa_core.spice --out build/g1_fingers
+
+The results are given below, with the CSA core extracted and every other
+block from its schematic.
+
+==============  ==============  ===============  ==========
+Temperature     merged (e)      per finger (e)   difference
+==============  ==============  ===============  ==========
+27 C            879.78          879.80           0.002 %
+85 C            968.99          969.01           0.002 %
+==============  ==============  ===============  ==========
+
+The two agree well within the 0.5 % allowed, and the booster's share at tt
+and 27 C is 366 e on the merged netlist. The merged runs took 56 s of
+processor time for both temperatures and the per-finger runs 618 s.
+
+pre_layout bound
+----------------
+
+signoff writes pre_layout = 0 on every extracted MOS. The kit's model then
+leaves out its gate-to-contact estimate (a shorter overlap and dlq), on the
+understanding that the extraction adds that coupling back. Magic's
+capacitance extraction does not, so the extracted core's gate-drain
+capacitance is low and its ENC reads low. The same merged extraction was run
+again with pre_layout = 1 on every csa_core MOS, which counts the estimate in
+full, by `make prelayout-bound` (tools/prelayout_bound.py,
+runs/prelayout-bound.md). The target writes a copy of the merged netlist under build/ and
+points the channel configuration's csa_core_netlist at it, so no
+configuration in signoff/ changes. The record checks in every run's netlist
+that all 17 csa_core devices carry the intended setting. The true figure
+lies between the two runs, whose worst cases are given below (CSA core
+extracted, every other block from its schematic).
+
+=========================  ===============  ===============  ==================
+Row                        pre_layout = 0   pre_layout = 1   where
+=========================  ===============  ===============  ==================
+enc_a                      880 e            953 e            tt, 27 C
+enc_a                      1028 e           1112 e           fast_hot_low, 85 C
+enc_b                      1674 e           1737 e           fast_hot_low, 85 C
+CSA loop margin            62.2 deg         64.5 deg         slow_cold, 0 pF, B
+=========================  ===============  ===============  ==================
+
+The bound adds 50 to 84 e to every ENC figure. The CSA loop margin holds
+55 degrees on the bound at every corner, detector capacitance and range, and
+its least value rises. The tool's handling stays listed in signoff/pending as a 'tool:'
+row.
+
+Floor at the design's own currents
+----------------------------------
+
+The constant-gm tail follows the corner. The floor record (`make enc-floor`,
+runs/enc-floor.md) takes the tail, sink and load currents, the input voltage
+and the fold voltage from the channel's own operating point at every locked
+corner at 27 C and 85 C, and the peaking times from pulse_a and pulse_b at
+the same points. The tail is 1.44 mA at slow_cold and 27 C, 1.76 mA at tt and
+27 C, 2.52 mA at fast_hot and 85 C and 2.31 mA at fast_hot_low and 85 C. The
+drawn sinks and loads are placed on the fold nodes with the most degeneration
+that 1.14 V allows. Each takes its drawn drop plus its idle margin above the
+50 mV saturation row at fast_hot_low and 85 C, which gives 172 ohm a sink and
+192 ohm a load. The cascodes, the booster, the bias lines, the reference
+filter and the later stages are left out.
+
+The floor at 85 C, where both rows are worst, is given below with the figure
+of the design (CSA core extracted, pre_layout = 0, runs/prelayout-bound.md),
+in e.
+
+==============  ========  ========  ========  ========
+Corner          A floor   A design  B floor   B design
+==============  ========  ========  ========  ========
+tt              766       969       1258      1609
+slow_cold       745       942       1234      1605
+fast_hot        792       1005      1302      1619
+fast_hot_low    801       1028      1314      1674
+==============  ========  ========  ========  ========
+
+At 27 C every floor is lower (680 to 734 e in range A, 1114 to 1198 e in
+range B). By this record, enc_a is within reach of its floor at seven of the
+eight corner and temperature points. It misses by 1 e at fast_hot_low and
+85 C, which is within the error of the floor's method, so the row is not
+shown out of reach. enc_b is within reach at six of the eight, and its floor
+is 2 e and 14 e over at fast_hot and fast_hot_low at 85 C. The earlier
+analysis, which found both rows out of reach on a 1.72 mA ideal tail with no
+sinks or loads, does not stand. Both rows stay in signoff/pending as unmet
+with their best figures, 1028 e and 1674 e at fast_hot_low and 85 C.
+
+The room that the floor leaves is small. At fast_hot and 85 C it is 111 e in
+range A, against a booster share of 438 e and about 250 e from the bias
+lines and later stages in the design today, and there is none in range B.
+Closing either row therefore needs the booster's share cut to a few tens of
+electrons and the range-B later stages near the floor, and the loads
+degenerated as assumed here.
+
+The constant-gm tail is kept. With the tail, sink and load currents held at
+their tt, 27 C values, as a bias flat over temperature would give, the floor
+at fast_hot and 85 C rises from 792 e to 888 e in range A and from 1302 e to
+1437 e in range B.
