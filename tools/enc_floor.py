@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# enc_floor.py -- ENC floor of the bare input pair
+# enc_floor.py -- ENC floor of the input pair, sinks and loads
 # ==============================================================================
 """ENC floor of the CSA input pair, its folding sinks and loads, the detector
 resistance and Rf.
