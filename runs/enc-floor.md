@@ -1,6 +1,6 @@
 # ENC floor of the input pair, sinks and loads
 
-Written by `make enc-floor` (tools/enc_floor.py running benches/enc_floor_op.sp and benches/enc_floor.sp in ngspice) on commit 7ac90a6. This file is generated; rerun the target after a change of the CSA core, its bias or the peaking times.
+Written by `make enc-floor` (tools/enc_floor.py running benches/enc_floor_op.sp and benches/enc_floor.sp in ngspice) on commit ea6140c. This file is generated; rerun the target after a change of the CSA core, its bias or the peaking times.
 
 ## 1 Operating point of the channel
 
