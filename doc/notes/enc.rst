@@ -256,9 +256,9 @@ Magic writes one transistor a gate finger, and tools/merge_fingers.py merges
 the parallel fingers for speed. It wrote each group of N fingers as w = W
 with ng = N. The kit's outer fringe capacitance is cfrw/ng, so a merged
 device kept one finger's fringe for the whole device, and the 5040 um input
-pair lost about 0.5 pF of gate-drain capacitance. That capacitance is the path
-by which the booster's noise reaches the input, so the merged core read low.
-enc_a at tt and 27 C was 837 e on that merge.
+pair lost gate-drain capacitance. That capacitance is the path by which the
+booster's noise reaches the input, so the merged core read low. enc_a at tt
+and 27 C was 837 e on that merge.
 
 Fix: each group is written as one finger (w = W/N, ng = 1) with m = N, and
 the junction areas and perimeters are divided by N, so every per-finger term
@@ -269,6 +269,18 @@ the project), a 10/0.2 um sg13_lv_nmos with m = 2 drew 1.07369 mA against
 against 98.2970 uA, both twice to six digits at a gate drive of 0.6 V and
 1.2 V across the device. The netgen comparison that signoff sim makes of the
 merged netlist against the schematic still matches uniquely.
+
+In an ac run of the extracted xmin alone at tt (0.88 mA, gate at 0.347 V and
+drain at 0.38 V as in the channel, same throwaway kind of deck), its
+gate-drain capacitance at 1 MHz is given below.
+
+=================================  ========
+Form                               Cgd (pF)
+=================================  ========
+ng = 504, pre_layout = 0 (old)     1.253
+m = 504, pre_layout = 0 (new)      1.757
+m = 504, pre_layout = 1            2.437
+=================================  ========
 
 The merged netlist was then run against Magic's own per-finger netlist
 (build/extracted/csa_core.spice, left by `make extract`) through the
@@ -299,7 +311,8 @@ signoff writes pre_layout = 0 on every extracted MOS. The kit's model then
 leaves out its gate-to-contact estimate (a shorter overlap and dlq), on the
 understanding that the extraction adds that coupling back. Magic's
 capacitance extraction does not, so the extracted core's gate-drain
-capacitance is low and its ENC reads low. The same merged extraction was run
+capacitance is low and its ENC reads low (1.76 pF against 2.44 pF for xmin in
+the table of the previous section). The same merged extraction was run
 again with pre_layout = 1 on every csa_core MOS, which counts the estimate in
 full, by `make prelayout-bound` (tools/prelayout_bound.py,
 runs/prelayout-bound.md). The target writes a copy of the merged netlist under build/ and
