@@ -271,7 +271,7 @@ against 98.2970 uA, both twice to six digits at a gate drive of 0.6 V and
 merged netlist against the schematic still matches uniquely.
 
 In an ac run of the extracted xmin alone at tt (0.88 mA, gate at 0.347 V and
-drain at 0.38 V as in the channel, same throwaway kind of deck), its
+drain at 0.38 V as in the channel, again a deck not kept), its
 gate-drain capacitance at 1 MHz is given below.
 
 =================================  ========
