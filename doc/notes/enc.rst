@@ -258,7 +258,7 @@ with ng = N. The kit's outer fringe capacitance is cfrw/ng, so a merged
 device kept one finger's fringe for the whole device, and the 5040 um input
 pair lost gate-drain capacitance. That capacitance is the path by which the
 booster's noise reaches the input, so the merged core read low. enc_a at tt
-and 27 C was 837 e on that merge.
+and 27 C was 837 e on that merge (attempt 7).
 
 Fix: each group is written as one finger (w = W/N, ng = 1) with m = N, and
 the junction areas and perimeters are divided by N, so every per-finger term
@@ -308,19 +308,19 @@ pre_layout bound
 ----------------
 
 signoff writes pre_layout = 0 on every extracted MOS. The kit's model then
-leaves out its gate-to-contact estimate (a shorter overlap and dlq), on the
+leaves out its gate-to-contact estimate (it shortens lov and dlq), on the
 understanding that the extraction adds that coupling back. Magic's
 capacitance extraction does not, so the extracted core's gate-drain
 capacitance is low and its ENC reads low (1.76 pF against 2.44 pF for xmin in
 the table of the previous section). The same merged extraction was run
 again with pre_layout = 1 on every csa_core MOS, which counts the estimate in
 full, by `make prelayout-bound` (tools/prelayout_bound.py,
-runs/prelayout-bound.md). The target writes a copy of the merged netlist under build/ and
-points the channel configuration's csa_core_netlist at it, so no
-configuration in signoff/ changes. The record checks in every run's netlist
+runs/prelayout-bound.md). The target writes a copy of the merged netlist
+under build/ and points the channel configuration's csa_core_netlist at it,
+so no configuration in signoff/ changes. The record checks in every run's netlist
 that all 17 csa_core devices carry the intended setting. The true figure
-lies between the two runs, whose worst cases are given below (CSA core
-extracted, every other block from its schematic).
+lies between the two runs. The figures at tt and at the worst points are
+given below (CSA core extracted, every other block from its schematic).
 
 =========================  ===============  ===============  ==================
 Row                        pre_layout = 0   pre_layout = 1   where
