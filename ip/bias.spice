@@ -51,10 +51,14 @@ Cw_vcm  vcm    vss    10f                                           $ wire estim
 * vref, which keeps the NMOS cascode clear of the floor at 85 C and leaves
 * the follower sink its margin at -20 C. For positive charge x idles a fixed
 * drop below vdd, under the PMOS cascode load, and falls from there.
-xmtn    tapn   pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
+* The tap of the other polarity is switched off at its current source, which
+* saves 5 uA for positive charge and 10 uA for negative charge.
+xmtn    tapns  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
+xmgn    tapn   pp     tapns  vdd  sg13_lv_pmos  w=4u   l=0.13u ng=2 $ off for positive charge
 xrtapn  tapn   tapd   vss    rppd  w=1u  l=285u b=0                 $ 74 kohm, 0.37 V
 xmtd    tapd   tapd   vss    vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ matches xmrep, so vref is the drop of xrtapn
-xmthp   tapm   pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
+xmthp   tapms  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
+xmgp    tapm   pn     tapms  vdd  sg13_lv_pmos  w=4u   l=0.13u ng=2 $ off for negative charge
 xmthd   tapm   tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2
 xmtp    taphi  tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2   $ long, so the drop follows the unit current
 xrtapp  vdd    taphi  vss    rppd  w=1u  l=300u b=0                 $ 78 kohm, 0.39 V below vdd

@@ -14,12 +14,12 @@ xrb0    sb0    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm
 xmbp    pb     ib     sb1    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
 xrb1    sb1    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm, 0.18 V
 xmpb    pb     pb     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ PMOS unit, 10 uA
-xmbc    pcas   ib     sb2    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
-xrb2    sb2    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm, 0.18 V
-xmpcd   pcas   pcas   sp3    vdd  sg13_lv_pmos  w=20u   l=0.5u ng=2    $ load cascode replica, 10 uA
-xrp3    vdd    sp3    vss    rppd  w=1u   l=90.4u b=0                  $ 23.5 kohm, 0.235 V across the load mirror
+xmbc    pcas   ib     sb2    vss  sg13_lv_nmos  w=4u    l=0.5u ng=1    $ half unit, 5 uA
+xrb2    sb2    vss    vss    rppd  w=1u   l=138.6u b=0                 $ 36 kohm, 0.18 V
+xmpcd   pcas   pcas   sp3    vdd  sg13_lv_pmos  w=10u   l=0.5u ng=1    $ load cascode replica, 5 uA
+xrp3    vdd    sp3    vss    rppd  w=1u   l=180.8u b=0                 $ 47 kohm, 0.235 V across the load mirror
 xmpf    nf     pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
-xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ follower sink reference
+xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=12u   l=0.5u ng=3    $ follower sink reference
 
 * Folding-node reference and m-side cascode gate
 * One unit current sets fref across xrfr and, one cascode Vgs above it, the

@@ -55,7 +55,7 @@ xmkx    x      pcasf  pcx    vdd  sg13_lv_pmos  w=400u  l=0.5u ng=40   $ 20 time
 * Output follower
 * ------------------------------------------------------------------------------
 xmfol   vdd    x      out    vss  sg13_lv_nmos  w=200u  l=0.3u ng=40   $ wide, low Vgs for headroom
-xmfs    out    nf     vss    vss  sg13_lv_nmos  w=96u   l=0.5u ng=24   $ 12 times xmnf, 0.15 mA, weak inversion
+xmfs    out    nf     vss    vss  sg13_lv_nmos  w=96u   l=0.5u ng=24   $ 8 times xmnf, 0.1 mA, weak inversion
 
 * ------------------------------------------------------------------------------
 * Compensation
