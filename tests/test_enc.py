@@ -158,7 +158,7 @@ def test_enc_of_positive_charge(tmp_path):
     assert figures(result.stdout)["enc_e"] == pytest.approx(exact_enc(), rel=0.01)
 
 
-@pytest.mark.parametrize("scale", [0.5, 2.0])
+@pytest.mark.parametrize("scale", [0.5, 0.97, 1.03, 2.0])
 def test_gain_mismatch_is_an_error(tmp_path, scale):
     noise = write_noise(tmp_path)
     ac = write_ac(tmp_path)
@@ -167,6 +167,18 @@ def test_gain_mismatch_is_an_error(tmp_path, scale):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "differ" in result.stderr
+
+
+@pytest.mark.parametrize("scale", [0.99, 1.01])
+def test_gain_within_tolerance_passes(tmp_path, scale):
+    noise = write_noise(tmp_path)
+    ac = write_ac(tmp_path)
+    pulse = write_pulse(tmp_path, -STEP * GAIN * scale)
+    result = run_tool(*enc_arguments(noise, ac, pulse))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_check_pct"] == pytest.approx(1.0, abs=0.3)
+    assert values["enc_e"] == pytest.approx(exact_enc() / scale, rel=0.01)
 
 
 def test_pulse_of_wrong_sign_is_an_error(tmp_path):

@@ -7,7 +7,7 @@
 enc    ENC in electrons rms, a .noise estimate: the output noise density
        integrated from fmin to fmax, over the simulated pulse peak per electron.
        The pulse peak is checked against the peak of the step response that
-       follows from the ac transfer, and a gap of more than 10 % is an error.
+       follows from the ac transfer, and a gap of more than 2 % is an error.
 pulse  peaking time, peak and undershoot of one injected pulse.
 
 Figures are printed as 'name = number' lines. On any error nothing is printed
@@ -24,7 +24,7 @@ from scipy.interpolate import CubicSpline
 from scipy.special import sici
 
 ELECTRON_CHARGE = 1.602176634e-19
-GAIN_TOLERANCE_PCT = 10.0
+GAIN_TOLERANCE_PCT = 2.0
 MINIMUM_ROWS = 8
 
 
@@ -342,7 +342,7 @@ def build_parser():
         "enc", help="ENC in electrons rms (a .noise estimate)",
         description="ENC in electrons rms, a .noise estimate: the output noise density "
                     "integrated from fmin to fmax, over the transient pulse peak per "
-                    "electron. The peak must agree within 10 %% with the step response "
+                    "electron. The peak must agree within 2 %% with the step response "
                     "derived from the ac transfer.")
     enc.add_argument("--noise", required=True, help="wrdata file: freq onoise_spectrum")
     enc.add_argument("--ac", required=True,
