@@ -58,7 +58,7 @@ xmgn    tapn   pp     tapns  vdd  sg13_lv_pmos  w=4u   l=0.13u ng=2 $ off for po
 xrtapn  tapn   tapd   vss    rppd  w=1u  l=285u b=0                 $ 74 kohm, 0.37 V
 xmtd    tapd   tapd   vss    vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ matches xmrep, so vref is the drop of xrtapn
 xmthp   tapms  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
-xmgp    tapm   pn     tapms  vdd  sg13_lv_pmos  w=4u   l=0.13u ng=2 $ off for negative charge
+xmgp    tapms  pp     tapm   vss  sg13_lv_nmos  w=4u   l=0.13u ng=2 $ off for negative charge, NMOS because tapm sits low
 xmthd   tapm   tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2
 xmtp    taphi  tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2   $ long, so the drop follows the unit current
 xrtapp  vdd    taphi  vss    rppd  w=1u  l=300u b=0                 $ 78 kohm, 0.39 V below vdd
