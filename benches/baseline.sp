@@ -17,17 +17,21 @@ baseline -- differential output baseline against its nominal
 vnominal  nominal  0  {0.42*vdd*(2*pol - 1)}
 rnominal  nominal  0  1meg
 
-.save v(outp) v(outn) v(nominal)
+.save v(outp) v(outn) v(nominal) v(in) v(xchannel.csa_out)
 
 .control
+source benches/fixtures/op_hold.ngs
 tran 1n 1u
+source benches/fixtures/op_check.ngs
 let offset = v(outp) - v(outn) - v(nominal)
 meas tran offset_a avg offset from=0.5u to=1u
 set offset_first = $&offset_a
 
 alterparam range = 1
 reset
+source benches/fixtures/op_hold.ngs
 tran 1n 1u
+source benches/fixtures/op_check.ngs
 let offset = v(outp) - v(outn) - v(nominal)
 meas tran offset_b avg offset from=0.5u to=1u
 
@@ -38,5 +42,7 @@ else
   let offset_mv = offset_b*1e3
 end
 print offset_mv
+
+source benches/fixtures/op_report.ngs
 .endc
 .end

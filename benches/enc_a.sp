@@ -23,7 +23,11 @@ write noise_devices.raw
 ac dec 20 100 1g
 wrdata ac.txt v(outp)-v(outn)
 
+source benches/fixtures/op_hold.ngs
 tran 0.25n 2.2u
+source benches/fixtures/op_check.ngs
 wrdata pulse.txt v(outp)-v(outn)
+
+source benches/fixtures/op_report.ngs
 .endc
 .end

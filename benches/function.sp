@@ -11,10 +11,12 @@ function -- main function in both specification modes
 .include benches/fixtures/sar_load.spice
 .include benches/fixtures/channel_bench.spice
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(in) v(xchannel.csa_out)
 
 .control
+source benches/fixtures/op_hold.ngs
 tran 0.25n 3.2u
+source benches/fixtures/op_check.ngs
 wrdata mode_a.txt v(outp)-v(outn)
 
 alterparam cdet = 40p
@@ -22,7 +24,11 @@ alterparam range = 1
 alterparam pol = 1
 alterparam charge = 500f
 reset
+source benches/fixtures/op_hold.ngs
 tran 0.5n 5.2u
+source benches/fixtures/op_check.ngs
 wrdata mode_b.txt v(outp)-v(outn)
+
+source benches/fixtures/op_report.ngs
 .endc
 .end

@@ -9,14 +9,18 @@ linearity_b -- nonlinearity and sensitivity, range B
 .include benches/fixtures/sar_load.spice
 .include benches/fixtures/channel_bench.spice
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(in) v(xchannel.csa_out)
 
 .control
 foreach step 1 2 3 4 5 6 7 8 9 10
   alterparam point = $step
   reset
+  source benches/fixtures/op_hold.ngs
   tran 0.5n 1.6u
+  source benches/fixtures/op_check.ngs
   wrdata point_{$step}.txt v(outp)-v(outn)
 end
+
+source benches/fixtures/op_report.ngs
 .endc
 .end

@@ -12,10 +12,14 @@ pileup -- two full-scale hits 2 us apart, range B
 .include benches/fixtures/channel_bench.spice
 .param second=500f spacing=2u
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(in) v(xchannel.csa_out)
 
 .control
+source benches/fixtures/op_hold.ngs
 tran 0.5n 4.2u
+source benches/fixtures/op_check.ngs
 wrdata pileup.txt v(outp)-v(outn)
+
+source benches/fixtures/op_report.ngs
 .endc
 .end

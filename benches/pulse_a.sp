@@ -9,10 +9,14 @@ pulse_a -- full-scale pulse shape, range A
 .include benches/fixtures/sar_load.spice
 .include benches/fixtures/channel_bench.spice
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(in) v(xchannel.csa_out)
 
 .control
+source benches/fixtures/op_hold.ngs
 tran 0.25n 3.2u
+source benches/fixtures/op_check.ngs
 wrdata pulse.txt v(outp)-v(outn)
+
+source benches/fixtures/op_report.ngs
 .endc
 .end

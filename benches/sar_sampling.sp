@@ -27,15 +27,19 @@ vcm_sar   vcm_sar      0        {vdd/2}
 xloadp    outp  track  track_b  vcm_sar  vdd  0  sar_sampler
 xloadn    outn  track  track_b  vcm_sar  vdd  0  sar_sampler
 
-.save v(outp) v(outn) v(xloadp.top) v(xloadn.top) v(track)
+.save v(outp) v(outn) v(xloadp.top) v(xloadn.top) v(track) v(in) v(xchannel.csa_out)
 
 .control
 * mode A, clocked and held on
+source benches/fixtures/op_hold.ngs
 tran 0.05n 900n 0 0.1n
+source benches/fixtures/op_check.ngs
 wrdata sar_a_clocked.txt v(outp)-v(outn) v(xloadp.top)-v(xloadn.top) v(track)
 alterparam clocked = 0
 reset
+source benches/fixtures/op_hold.ngs
 tran 0.05n 900n 0 0.1n
+source benches/fixtures/op_check.ngs
 wrdata sar_a_held.txt v(outp)-v(outn) v(xloadp.top)-v(xloadn.top) v(track)
 
 * mode B, clocked and held on
@@ -46,11 +50,17 @@ alterparam charge = 500f
 alterparam tpeak = 498n
 alterparam clocked = 1
 reset
+source benches/fixtures/op_hold.ngs
 tran 0.05n 1100n 0 0.1n
+source benches/fixtures/op_check.ngs
 wrdata sar_b_clocked.txt v(outp)-v(outn) v(xloadp.top)-v(xloadn.top) v(track)
 alterparam clocked = 0
 reset
+source benches/fixtures/op_hold.ngs
 tran 0.05n 1100n 0 0.1n
+source benches/fixtures/op_check.ngs
 wrdata sar_b_held.txt v(outp)-v(outn) v(xloadp.top)-v(xloadn.top) v(track)
+
+source benches/fixtures/op_report.ngs
 .endc
 .end

@@ -9,13 +9,15 @@ window -- SAR window and reference copy in every range and polarity
 .include benches/fixtures/sar_load.spice
 .include benches/fixtures/channel_bench.spice
 
-.save v(outp) v(outn) v(xchannel.vref) v(xchannel.xshaper.refb)
+.save v(outp) v(outn) v(xchannel.vref) v(xchannel.xshaper.refb) v(in) v(xchannel.csa_out)
 
 .control
 let copy_worst = 0
 
 * range A, negative charge
+source benches/fixtures/op_hold.ngs
 tran 0.25n 3.2u
+source benches/fixtures/op_check.ngs
 wrdata window_a_neg.txt v(outp)-v(outn)
 meas tran copy_a_neg avg v(xchannel.xshaper.refb) from=100n to=190n
 meas tran vref_a_neg avg v(xchannel.vref) from=100n to=190n
@@ -29,7 +31,9 @@ end
 alterparam pol = 1
 alterparam charge = 100f
 reset
+source benches/fixtures/op_hold.ngs
 tran 0.25n 3.2u
+source benches/fixtures/op_check.ngs
 wrdata window_a_pos.txt v(outp)-v(outn)
 meas tran copy_a_pos avg v(xchannel.xshaper.refb) from=100n to=190n
 meas tran vref_a_pos avg v(xchannel.vref) from=100n to=190n
@@ -44,7 +48,9 @@ alterparam cdet = 40p
 alterparam range = 1
 alterparam charge = 500f
 reset
+source benches/fixtures/op_hold.ngs
 tran 0.5n 5.2u
+source benches/fixtures/op_check.ngs
 wrdata window_b_pos.txt v(outp)-v(outn)
 meas tran copy_b_pos avg v(xchannel.xshaper.refb) from=100n to=190n
 meas tran vref_b_pos avg v(xchannel.vref) from=100n to=190n
@@ -58,7 +64,9 @@ end
 alterparam pol = 0
 alterparam charge = -500f
 reset
+source benches/fixtures/op_hold.ngs
 tran 0.5n 5.2u
+source benches/fixtures/op_check.ngs
 wrdata window_b_neg.txt v(outp)-v(outn)
 meas tran copy_b_neg avg v(xchannel.xshaper.refb) from=100n to=190n
 meas tran vref_b_neg avg v(xchannel.vref) from=100n to=190n
@@ -70,5 +78,7 @@ end
 
 let copy_offset_mv = copy_worst
 print copy_offset_mv
+
+source benches/fixtures/op_report.ngs
 .endc
 .end
