@@ -8,18 +8,22 @@
 * Bias from ib
 * ------------------------------------------------------------------------------
 * Every NMOS copy of ib carries the same rppd drop as the folding sinks, so
-* the large ratio still holds.
+* the large ratio still holds. xrb0 is 3.5 % shorter than the sinks' ratio
+* asks, which takes 27 uA off each folding sink and so off each cascode branch
+* (0.15 mA for negative and 0.165 mA for positive charge at tt). The sinks and
+* loads then make less noise, and the copies' resistors follow xrb0, so the
+* tail and pcas keep their currents.
 xmbias  ib     ib     sb0    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
-xrb0    sb0    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm, 0.18 V
+xrb0    sb0    vss    vss    rppd  w=1u   l=66.9u b=0                  $ 17.4 kohm, 0.17 V
 xmbp    pb     ib     sb1    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
-xrb1    sb1    vss    vss    rppd  w=1u   l=69.3u b=0                  $ 18 kohm, 0.18 V
+xrb1    sb1    vss    vss    rppd  w=1u   l=66.9u b=0                  $ matches xrb0
 xmpb    pb     pb     vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ PMOS unit, 10 uA
 xmbc    pcas   ib     sb2    vss  sg13_lv_nmos  w=4u    l=0.5u ng=1    $ half unit, 5 uA
-xrb2    sb2    vss    vss    rppd  w=1u   l=138.6u b=0                 $ 36 kohm, 0.18 V
+xrb2    sb2    vss    vss    rppd  w=1u   l=133.8u b=0                 $ twice xrb0
 xmpcd   pcas   pcas   sp3    vdd  sg13_lv_pmos  w=10u   l=0.5u ng=1    $ load cascode replica, 5 uA
 xrp3    vdd    sp3    vss    rppd  w=1u   l=180.8u b=0                 $ 47 kohm, 0.235 V across the load mirror
 xmpf    nf     pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
-xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=12u   l=0.5u ng=3    $ follower sink reference
+xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ follower sink reference
 
 * Folding-node reference and m-side cascode gate
 * One unit current sets fref across xrfr and, one cascode Vgs above it, the

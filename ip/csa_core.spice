@@ -16,11 +16,11 @@ xmref   foldm  ref    tail   tail sg13_lv_pmos  w=5040u l=0.2u ng=504  $ matches
 * ------------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * ------------------------------------------------------------------------------
-xmsx    foldx  ibf    sx     vss  sg13_lv_nmos  w=888u  l=0.5u ng=222  $ 111 units, 1.06 mA, 0.2 mA over the pair
+xmsx    foldx  ibf    sx     vss  sg13_lv_nmos  w=888u  l=0.5u ng=222  $ 111 units, 1.03 mA, 0.15 mA over the pair
 xrsx    sx     vss    vss    rppd  w=30.8u l=19.2u b=0                 $ 162 ohm, 0.18 V, most that x allows
 xmsm    foldm  ibf    sm     vss  sg13_lv_nmos  w=888u  l=0.5u ng=222  $ matches xmsx
 xrsm    sm     vss    vss    rppd  w=30.8u l=19.2u b=0                  $ matches xrsx
-xmcx    x      ncasx  foldx  vss  sg13_lv_nmos  w=800u  l=0.3u ng=80   $ 0.2 mA, weak inversion, low Vgs for the booster
+xmcx    x      ncasx  foldx  vss  sg13_lv_nmos  w=800u  l=0.3u ng=80   $ 0.15 mA, weak inversion, low Vgs for the booster
 xmcm    pm     ncasmf foldm  vss  sg13_lv_nmos  w=800u  l=0.3u ng=80   $ matches xmcx
 
 * ------------------------------------------------------------------------------
@@ -55,7 +55,7 @@ xmkx    x      pcasf  pcx    vdd  sg13_lv_pmos  w=400u  l=0.5u ng=40   $ 20 time
 * Output follower
 * ------------------------------------------------------------------------------
 xmfol   vdd    x      out    vss  sg13_lv_nmos  w=200u  l=0.3u ng=40   $ wide, low Vgs for headroom
-xmfs    out    nf     vss    vss  sg13_lv_nmos  w=96u   l=0.5u ng=24   $ 8 times xmnf, 0.1 mA, weak inversion
+xmfs    out    nf     vss    vss  sg13_lv_nmos  w=96u   l=0.5u ng=24   $ 12 times xmnf, 0.15 mA, weak inversion
 
 * ------------------------------------------------------------------------------
 * Compensation
