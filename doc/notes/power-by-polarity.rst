@@ -81,3 +81,25 @@ Commit    A, neg  B, neg  A, pos  B, pos
 
 The worst mode is still range A with positive charge, 75.2 uW lower than
 before. The later stages keep 0.842 mA.
+
+The rows that moved most are given below, worst case of each bench at the
+corner named, before (90d7ce1) and after (1c0a095). ENC is the .noise
+estimate at 85 C.
+
+=============================================== ========= ========= =========
+Row                                             Corner    Before    After
+=============================================== ========= ========= =========
+CSA loop phase margin, 0 pF, range B (deg)      slow_cold 59.40     58.55
+CSA saturation margin (mV)                      slow_cold 55.19     54.33
+CSA saturation margin (mV)                      tt        67.89     62.86
+ENC, range A (e)                                fast_hot  959.3     957.4
+ENC, range B (e)                                fast_hot  1584.8    1583.0
+ENC, range A (e)                                tt        923.1     920.3
+ENC, range B (e)                                tt        1574.4    1572.0
+=============================================== ========= ========= =========
+
+Every other row rerun (peaking, undershoot, linearity, sensitivity, the
+shaper1, biquad and driver loops, window, function, start-up, later-stage
+current) stayed met. The largest of those changes were the range-A
+undershoot at tt (0.671 % to 0.680 %), the CSA phase margin at 40 pF (up to
+1.1 deg lower) and the nonlinearity (within 0.005 points in either range).
