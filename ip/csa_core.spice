@@ -16,11 +16,11 @@ xmref   foldm  ref    tail   tail sg13_lv_pmos  w=5040u l=0.2u ng=504  $ matches
 * ------------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * ------------------------------------------------------------------------------
-xmsx    foldx  ibf    sx     vss  sg13_lv_nmos  w=888u  l=0.5u ng=222  $ 111 units, 1.06 mA, 0.2 mA over the pair
+xmsx    foldx  ibf    sx     vss  sg13_lv_nmos  w=888u  l=0.5u ng=222  $ 111 units, 1.03 mA, 0.15 mA over the pair
 xrsx    sx     vss    vss    rppd  w=30.8u l=19.2u b=0                 $ 162 ohm, 0.18 V, most that x allows
 xmsm    foldm  ibf    sm     vss  sg13_lv_nmos  w=888u  l=0.5u ng=222  $ matches xmsx
 xrsm    sm     vss    vss    rppd  w=30.8u l=19.2u b=0                  $ matches xrsx
-xmcx    x      ncasx  foldx  vss  sg13_lv_nmos  w=800u  l=0.3u ng=80   $ 0.2 mA, weak inversion, low Vgs for the booster
+xmcx    x      ncasx  foldx  vss  sg13_lv_nmos  w=800u  l=0.3u ng=80   $ 0.15 mA, weak inversion, low Vgs for the booster
 xmcm    pm     ncasmf foldm  vss  sg13_lv_nmos  w=800u  l=0.3u ng=80   $ matches xmcx
 
 * ------------------------------------------------------------------------------
