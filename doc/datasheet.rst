@@ -46,19 +46,27 @@ vss    ground
 3 Modes
 =======
 
-The two modes of the specification are given in the table. The other two
-combinations of range and pol work in the same way.
+The four combinations of range and pol at tt are given in the table, from
+``make run`` on commit 649d2d8, whose circuits are those of the sign-off run,
+with the CSA core extracted. Range A with negative charge and range B with
+positive charge are the two modes of the specification. Sensitivity is the
+full-scale peak over its charge, and the baseline is the differential output
+at rest.
 
-===== ======== =========== ======== ======== ================ =======
-Range Charge   Sensitivity Peaking  Detector Output baseline  Pulse
-===== ======== =========== ======== ======== ================ =======
-A     negative 9.9 mV/fC   158 ns   18.5 pF  -0.42 vdd        rising
-B     positive 1.98 mV/fC  297 ns   40 pF    +0.42 vdd        falling
-===== ======== =========== ======== ======== ================ =======
+===== ======== ======== ======== =========== ======== ========= =======
+Range Charge   Detector Peak     Sensitivity Peaking  Baseline  Pulse
+===== ======== ======== ======== =========== ======== ========= =======
+A     -100 fC  18.5 pF  990.2 mV 9.902 mV/fC 159.7 ns -504.4 mV rising
+A     +100 fC  18.5 pF  995.9 mV 9.959 mV/fC 159.7 ns +504.9 mV falling
+B     -500 fC  40 pF    982.6 mV 1.965 mV/fC 294.9 ns -502.7 mV rising
+B     +500 fC  40 pF    988.4 mV 1.977 mV/fC 294.0 ns +506.2 mV falling
+===== ======== ======== ======== =========== ======== ========= =======
 
-The baseline is -0.504 V and +0.504 V at 1.2 V. It follows the supply, so that a
+The baseline is 0.42 vdd either side of zero. It follows the supply, so that a
 full-scale pulse stays inside the SAR window of plus and minus 0.6 V
-differential at 1.32 V. Full scale is 100 fC in range A and 500 fC in range B.
+differential at 1.32 V. At 1.14 V the baseline is 0.479 V, and a full-scale
+pulse with bcs capacitors would leave the window once the CSA keeps its
+swing at fast_hot_low (design review, case H1). Full scale is 100 fC in range A and 500 fC in range B.
 
 The detector model used by every testbench is its capacitance, 70 ohm in
 series and a step with 1 ns edges across a 1 pF injection capacitor counted
@@ -66,8 +74,7 @@ within that capacitance. Each output is loaded by 1 pF of SAR sampling
 capacitance behind a CMOS sampling switch.
 
 The full-scale pulses of the four combinations at tt are shown below (``make
-run`` on commit ed755aa, whose circuits are those of the sign-off run, CSA
-core extracted).
+run`` on commit 649d2d8, CSA core extracted).
 
 .. image:: plots/pulses_tt.png
    :width: 60 %
@@ -76,95 +83,153 @@ core extracted).
 =================
 
 The table gives every row of the specification at its worst corner. The
-corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives) and
-fast_hot (ff, 1.32 V, 85 C, bcs passives), and the ENC rows also run each
-corner at 85 C. Mismatch rows use 20 fixed-seed samples at tt. Every figure
-comes from the run ``signoff run signoff/channel.toml`` on commit 99e73b5
-(runs/channel-signoff.md), and the CSA loop margin also from ``signoff run
-signoff/csa_core.toml`` on the same commit (runs/csa_core-signoff.md). In the
-Source column, extracted CSA means the CSA core from its extracted layout and
-every other block from its schematic, extracted means csa_core alone from
-its layout, and model, extracted CSA means the real-number model against the
-former. ENC is a .noise estimate from the output noise density and the
-simulated pulse peak.
+corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives),
+fast_hot (ff, 1.32 V, 85 C, bcs passives) and fast_hot_low (ff, 1.14 V, 85 C,
+bcs passives), and the ENC rows also run each corner at 85 C. Mismatch rows
+use 20 fixed-seed samples at tt. Every figure comes from the run ``signoff run
+signoff/channel.toml`` on commit @RUN@ (runs/channel-signoff.md), and the CSA
+loop margin also from ``signoff run signoff/csa_core.toml`` on the same commit
+(runs/csa_core-signoff.md). In the Source column, extracted CSA means the CSA
+core from its extracted layout and every other block from its schematic,
+extracted means csa_core alone from its layout, and model, extracted CSA means
+the real-number model against the former. ENC is a .noise estimate from the
+output noise density and the simulated pulse peak, and its bound is the same
+run with the kit's gate-to-contact estimate put back (section 4.1).
 
-=================================== ================ =========== ================== ==================== ============
-Row                                 Limit            Worst       Where              Source               Status
-=================================== ================ =========== ================== ==================== ============
-ENC, range A, 18.5 pF               at most 800 e    959 e       fast_hot, 85 C     extracted CSA        out of reach
-ENC, range B, 40 pF                 at most 1300 e   1585 e      fast_hot, 85 C     extracted CSA        out of reach
-Peaking time, range A               128 to 192 ns    132.5 ns    fast_hot           extracted CSA        met
-Peaking time, range B               240 to 360 ns    243.5 ns    fast_hot           extracted CSA        met
-Undershoot, range A                 at most 2 %      0.91 %      fast_hot           extracted CSA        met
-Undershoot, range B                 at most 2 %      0.80 %      fast_hot           extracted CSA        met
-Undershoot, range A, mismatch       at most 2 %      0.74 %      tt                 extracted CSA        met
-Undershoot, range B, mismatch       at most 2 %      0.78 %      tt                 extracted CSA        met
-Nonlinearity, range A, to 100 fC    at most 1 %      0.54 %      slow_cold          extracted CSA        met
-Nonlinearity, range B, to 500 fC    at most 1 %      0.14 %      fast_hot           extracted CSA        met
-CSA loop phase margin, 0 and 40 pF  at least 55 deg  59.4 deg    slow_cold, B, 0 pF extracted            met
-First shaper phase margin           at least 45 deg  60.0 deg    fast_hot           extracted CSA        met
-Biquad phase margin                 at least 45 deg  106.3 deg   fast_hot           extracted CSA        met
-Driver phase margin, SAR load       at least 45 deg  54.0 deg    tt                 extracted CSA        met
-Bias start-up                       at least 1       1           every corner       extracted CSA        met
-Function, modes A and B             2 modes          2           every corner       extracted CSA        met
-Power, 1.2 V, 27 C                  at most 4 mW     3.99 mW     tt                 extracted CSA        met
-Model against transistors, peak     at most 3 %      1.44 %      slow_cold, A       model, extracted CSA met
-Sensitivity, range A (stretch)      9 to 11 mV/fC    9.03 mV/fC  slow_cold          extracted CSA        met
-Sensitivity, range B (stretch)      1.8 to 2.2 mV/fC 1.794 mV/fC slow_cold          extracted CSA        missed
-Baseline offset, mismatch (stretch) -20 to 20 mV     -12.0 mV    tt, range B        extracted CSA        met
-=================================== ================ =========== ================== ==================== ============
+=================================== ================ ============ ================== ==================== ======
+Row                                 Limit            Worst        Where              Source               Status
+=================================== ================ ============ ================== ==================== ======
+ENC, range A, 18.5 pF               at most 800 e    1026 e       fast_hot_low, 85 C extracted CSA        missed
+ENC, range B, 40 pF                 at most 1300 e   1673 e       fast_hot_low, 85 C extracted CSA        missed
+Peaking time, range A               128 to 192 ns    188.4 ns     slow_cold          extracted CSA        met
+Peaking time, range B               240 to 360 ns    245.7 ns     fast_hot           extracted CSA        met
+Undershoot, range A                 at most 2 %      0.95 %       fast_hot           extracted CSA        met
+Undershoot, range B                 at most 2 %      1.06 %       fast_hot_low       extracted CSA        met
+Undershoot, range A, mismatch       at most 2 %      0.80 %       tt                 extracted CSA        met
+Undershoot, range B, mismatch       at most 2 %      0.80 %       tt                 extracted CSA        met
+Nonlinearity, range A, to 100 fC    at most 1 %      2.11 %       fast_hot_low       extracted CSA        missed
+Nonlinearity, range B, to 500 fC    at most 1 %      6.42 %       fast_hot_low       extracted CSA        missed
+CSA loop phase margin, 0 and 40 pF  at least 55 deg  61.2 deg     slow_cold, B, 0 pF extracted            met
+First shaper phase margin           at least 45 deg  59.0 deg     fast_hot_low       extracted CSA        met
+Biquad phase margin                 at least 45 deg  106.0 deg    fast_hot_low       extracted CSA        met
+Driver phase margin, SAR load       at least 45 deg  51.9 deg     fast_hot_low       extracted CSA        met
+Bias start-up                       at least 1       1            every corner       extracted CSA        met
+Function, modes A and B             2 modes          2            every corner       extracted CSA        met
+Power, 1.2 V, 27 C, every mode      at most 4 mW     3.934 mW     tt, A, pol 1       extracted CSA        met
+Model against transistors, peak     at most 3 %      17.0 %       fast_hot_low, B    model, extracted CSA missed
+Sensitivity, range A (stretch)      9 to 11 mV/fC    8.97 mV/fC   slow_cold          extracted CSA        missed
+Sensitivity, range B (stretch)      1.8 to 2.2 mV/fC 1.795 mV/fC  slow_cold          extracted CSA        missed
+Baseline offset, mismatch (stretch) -20 to 20 mV     11.6 mV      tt, pol 1          extracted CSA        met
+=================================== ================ ============ ================== ==================== ======
 
 The rows below are the project's own, from the same run and with the same
 source.
 
-==================================== =============== ========= =================== ============= ======
-Row                                  Limit           Worst     Where               Source        Status
-==================================== =============== ========= =================== ============= ======
-Pile-up, second peak, range B        at most 1 %     0.78 %    tt                  extracted CSA met
-Full-scale pulses in the SAR window  4 combinations  4         every corner        extracted CSA met
-Pole-zero copy against CSA reference -5 to 5 mV      -2.9 mV   fast_hot            extracted CSA met
-Supply current of the later stages   0.75 to 0.85 mA 0.842 mA  tt                  extracted CSA met
-CSA core margin above saturation     at least 50 mV  55.2 mV   slow_cold           extracted CSA met
-Supply to differential output        at most 0.1 V/V 0.723 V/V slow_cold, A, 1 MHz extracted CSA missed
-==================================== =============== ========= =================== ============= ======
+==================================== ================ ========= ====================== ============= ======
+Row                                  Limit            Worst     Where                  Source        Status
+==================================== ================ ========= ====================== ============= ======
+Pile-up, second peak, range B        at most 1 %      0.80 %    tt                     extracted CSA met
+Full-scale pulses in the SAR window  4 combinations   4         every corner           extracted CSA met
+Pole-zero copy against CSA reference -5 to 5 mV       -2.9 mV   fast_hot               extracted CSA met
+Supply current of the later stages   0.75 to 0.85 mA  0.842 mA  tt                     extracted CSA met
+CSA core margin above saturation     at least 50 mV   51.2 mV   fast_hot_low, pol 1    extracted CSA met
+Supply to differential output        at most 0.1 V/V  1.081 V/V fast_hot_low, B, 1 MHz extracted CSA missed
+ENC ceiling, range A                 at most 1036.2 e 1026 e    fast_hot_low, 85 C     extracted CSA met
+ENC ceiling, range B                 at most 1689.3 e 1673 e    fast_hot_low, 85 C     extracted CSA met
+Operating point, 14 chain benches    at most 1 mV     0.0005 mV every corner           extracted CSA met
+==================================== ================ ========= ====================== ============= ======
 
-Both ENC rows are out of reach by analysis within the power row. The input
-pair, the detector resistance and Rf alone give 837 e (range A) and 1353 e
-(range B) at fast_hot and 85 C at the design's tail and peaking times (``make
-enc-floor``, runs/enc-floor.md), and the attempts to come closer are kept in
-the ENC design note. Range-B sensitivity spans 1.794 mV/fC to 2.166 mV/fC,
-because the charge gain follows cap_cmim, whose spread of plus and minus 10 %
-is as wide as the row. The pile-up row injects two full-scale hits 2 us apart
-in range B. The power takes 3.99 mW at tt, which leaves 8 uW to the row. The
-supply row is the project's own, because 10 mV of supply ripple must move the
-output by under one LSB (1.17 mV) of the SAR, and it is missed at every corner
-(section 6).
+Every row outside ENC and the supply is met at tt, slow_cold and fast_hot. At
+fast_hot_low the CSA runs out of swing, because the drops of its constant-gm
+bias current across rppd are largest there while the supply is lowest, so
+its cascode node x runs onto the cascode's floor. Both nonlinearity rows are
+missed there, and the model's agreement with them, because the transistors'
+full-scale pulse is compressed (976 mV against 1033 mV from the model in
+range A, 902 mV against 1055 mV in range B). The SAR window row still holds
+at fast_hot_low only because of that compression.
 
-The ENC breakdown at fast_hot and 85 C, in electrons, is given below from the
-same run. The shares add in quadrature.
+The power is given below in mW for each combination of range and pol at tt.
+
+======= =============== ===============
+Range   Negative charge Positive charge
+======= =============== ===============
+A       3.910           3.934
+B       3.904           3.931
+======= =============== ===============
+
+Positive charge draws 24 uW more, because the CSA output idles 0.1 V higher
+and the follower sink carries more current through its output conductance.
+The row was cut by 75 uW in the worst combination from the folding sinks, the
+unused reference tap and the cascode-bias replica, while the input pair's
+tail and the later stages kept their currents (design note on power in both
+polarities).
+
+Range-A sensitivity is 8.97 mV/fC at slow_cold and range-B sensitivity
+1.795 mV/fC there, both under their stretch limits, because the charge gain
+follows cap_cmim, whose spread of plus and minus 10 % is as wide as the row,
+and the merged extraction now keeps the input pair's whole gate-drain
+capacitance. The supply row is the project's own, because 10 mV of supply
+ripple must move the output by under one LSB (1.17 mV) of the SAR, and it is
+missed at every corner (section 6). The operating-point row compares the
+first point of every transient of each chain bench with an operating-point
+run of the same deck on the CSA input and output and both channel outputs,
+with the simulator's fallback transient switched off, so that a failed
+operating point fails the row in place of giving wrong figures.
+
+4.1 Noise
+---------
+
+Both ENC rows are missed. The table gives ENC at 85 C, where both rows are
+worst, at every corner, with the bound of the same circuit with
+``pre_layout=1`` on every extracted MOS (``make prelayout-bound``,
+runs/prelayout-bound.md, commit 649d2d8) and the floor of the input pair, its
+sinks and loads, the detector resistance and Rf at the corner's own currents
+(``make enc-floor``, runs/enc-floor.md, commit 9ed72c2). The figures are in e.
+
+============ ======== ======== ======== ======== ======== ========
+Corner       A        A bound  A floor  B        B bound  B floor
+============ ======== ======== ======== ======== ======== ========
+tt           966      1045     761      1607     1664     1250
+slow_cold    939      1015     739      1603     1658     1226
+fast_hot     1004     1086     787      1618     1678     1295
+fast_hot_low 1026     1110     794      1673     1735     1307
+============ ======== ======== ======== ======== ======== ========
+
+The sign-off writes ``pre_layout=0`` on every extracted MOS, which removes the
+kit's gate-to-contact estimate, and Magic's capacitance extraction does not
+add that coupling back, so the true figure lies between the two columns. The
+floor is under 800 e at every point in range A and under 1300 e at every
+point but fast_hot_low and 85 C in range B, so neither row is shown out of
+reach. The room it leaves is small (95 e in range A at fast_hot_low and 85 C),
+and the booster alone gives 445 e there. The attempts are kept in the ENC
+design note.
+
+The ENC breakdown at fast_hot_low and 85 C, in electrons, is given below from
+the sign-off run. The shares add in quadrature.
 
 ================== ===================== ======================
 Source             Range A               Range B
 ================== ===================== ======================
-CSA core           821                   1171
-  input pair       656                   1008
-  booster          357                   334
-  loads            240                   345
-  sinks            239                   341
-Detector 70 ohm    411                   607
-CSA feedback       163                   448
-CSA bias lines     89                    222
-First shaper       177                   532
-Biquad             107                   377
-Driver             60                    265
-Bias               20                    165
-Reference filter   30                    92
-Total              959                   1585
+CSA core           897                   1267
+  input pair       686                   1057
+  booster          445                   451
+  loads            260                   369
+  sinks            259                   370
+Detector 70 ohm    401                   602
+CSA feedback       165                   449
+CSA bias lines     110                   291
+First shaper       184                   541
+Biquad             113                   386
+Driver             63                    271
+Bias               23                    174
+Reference filter   31                    93
+Total              1026                  1673
 ================== ===================== ======================
 
 ENC against detector capacitance at tt is shown below (``make enc-sweep``,
-runs/enc-sweep.md, commit cdab3d3, CSA core extracted). It is 837 e at
-18.5 pF in range A and 1402 e at 40 pF in range B at 27 C.
+runs/enc-sweep.md, commit 649d2d8, whose circuits are those of the sign-off
+run, CSA core extracted). It is 878 e at 18.5 pF in range A and 1431 e at
+40 pF in range B at 27 C.
 
 .. image:: plots/enc_vs_cdet.png
    :width: 60 %
@@ -186,38 +251,45 @@ poles from ac runs up to each block's output, the CSA clip levels from a dc
 sweep of its swing and the noise densities from a .noise run of the CSA
 output. The model then runs a full-scale hit, and its peak is compared with
 the transistors' full-scale pulse. The table gives the figures of the run
-``signoff run signoff/channel.toml`` on commit 99e73b5.
+``signoff run signoff/channel.toml`` on commit @RUN@.
 
-=========== ====== ============ ============ =========== =========== ==========
-Corner      Range  Peak,        Peak, model  Peaking,    Peaking,    Peak error
-                   transistors               transistors model
-=========== ====== ============ ============ =========== =========== ==========
-tt          A      1002.5 mV    1014.6 mV    155.6 ns    153.8 ns    1.20 %
-tt          B      988.5 mV     985.7 mV     292.3 ns    291.7 ns    0.28 %
-slow_cold   A      902.1 mV     915.1 mV     184.5 ns    182.4 ns    1.44 %
-slow_cold   B      896.4 mV     888.5 mV     352.3 ns    356.9 ns    0.88 %
-fast_hot    A      1090.5 mV    1098.0 mV    132.5 ns    130.4 ns    0.68 %
-fast_hot    B      1081.9 mV    1080.6 mV    243.5 ns    240.6 ns    0.12 %
-=========== ====== ============ ============ =========== =========== ==========
+============ ====== ============ ============ =========== =========== ==========
+Corner       Range  Peak,        Peak, model  Peaking,    Peaking,    Peak error
+                    transistors               transistors model
+============ ====== ============ ============ =========== =========== ==========
+tt           A      990.2 mV     997.4 mV     159.7 ns    158.4 ns    0.72 %
+tt           B      988.3 mV     985.7 mV     294.0 ns    293.3 ns    0.27 %
+slow_cold    A      895.7 mV     904.5 mV     188.4 ns    186.8 ns    0.98 %
+slow_cold    B      896.5 mV     888.7 mV     354.0 ns    358.4 ns    0.86 %
+fast_hot     A      1070.4 mV    1070.7 mV    136.7 ns    135.1 ns    0.03 %
+fast_hot     B      1081.2 mV    1080.5 mV    245.7 ns    242.4 ns    0.07 %
+fast_hot_low A      976.2 mV     1033.2 mV    142.7 ns    138.0 ns    5.84 %
+fast_hot_low B      901.5 mV     1055.1 mV    256.5 ns    247.5 ns    17.04 %
+============ ====== ============ ============ =========== =========== ==========
 
 The model's small-signal peak lies within 0.05 % of the one that the ac
-transfer gives, so most of the error in range A is the transistors'
-compression at full scale, about 1.4 %. The planted fault of the driver's
-tail (9 units in place of 18) moves the peak error to 24.6 % to 33.1 %, and
-the sign-off catches it by this row.
+transfer gives, so the error at the first three corners is mostly the
+transistors' compression at full scale, at most 1 %. At fast_hot_low the CSA
+runs out of swing (section 4), and the model, which is linear up to the CSA's
+clip levels, does not follow the compressed pulse, so the row is missed
+there and listed in signoff/pending. The planted fault of the driver's tail
+(9 units in place of 18) moved the peak error to 24.6 % to 33.1 % in the run
+on commit 99e73b5, but the sign-off cannot show it while the row already
+fails at fast_hot_low, so the fault is listed in signoff/pending too.
 
 The records below come from the model alone, with the parameters that the
-model bench fitted at tt on commit 99e73b5. Its linearity sweep (``make
-linearity-sweep``, runs/linearity-sweep.md) runs 75 hits from 3 % to 250 % of
-full scale in each range. The model is linear to within 0.001 % of full scale
-up to full scale, at 10.15 mV/fC in range A and 1.971 mV/fC in range B, and
-leaves its line by 1 % at 237 fC (range A) and 1250 fC (range B), where the
-CSA clips.
+model bench fitted at tt in the sign-off run (``make linearity-sweep`` and
+``make pileup`` on commit 649d2d8 with PARAMS_DIR set to that run's model
+folder, whose circuits are those of the sign-off run). Its linearity sweep
+(runs/linearity-sweep.md) runs 75 hits from 3 % to 250 % of full scale in
+each range. The model is linear to within 0.001 % of full scale up to full
+scale, at 9.97 mV/fC in range A and 1.971 mV/fC in range B, and leaves its
+line by 1 % at 237 fC (range A) and 1250 fC (range B), where the CSA clips.
 
 .. image:: plots/model_linearity.png
    :width: 60 %
 
-The pile-up record (``make pileup``, runs/pileup.md) injects Poisson hits at
+The pile-up record (runs/pileup.md) injects Poisson hits at
 50 kHz in range B for 10 ms, seed 1, with charges uniform from 5 % to 100 %
 of full scale and both noise sources on. The table gives its figures.
 
@@ -243,31 +315,35 @@ of an earlier one counts in full. The CSA does not clip at this rate.
 ===================================
 
 The supply rejection of the channel is given below in V/V from vdd to the
-differential output (``make supply``, runs/supply.md, commit b35b52e, CSA core
-extracted). The same figures are judged by the supply row in the sign-off
-run.
+differential output (``make supply``, runs/supply.md, commit 649d2d8, whose
+circuits are those of the sign-off run, CSA core extracted). The
+fast_hot_low figures come from the sign-off run, which judges the same
+figures by the supply row at every corner.
 
-=========== ============ ============ ============ ============
-Corner      A, 1 kHz     A, 1 MHz     B, 1 kHz     B, 1 MHz
-=========== ============ ============ ============ ============
-tt          0.420        0.424        0.487        0.581
-slow_cold   0.425        0.723        0.477        0.410
-fast_hot    0.412        0.400        0.494        0.699
-=========== ============ ============ ============ ============
+============ ============ ============ ============ ============
+Corner       A, 1 kHz     A, 1 MHz     B, 1 kHz     B, 1 MHz
+============ ============ ============ ============ ============
+tt           0.420        0.393        0.488        0.766
+slow_cold    0.425        0.768        0.477        0.528
+fast_hot     0.412        0.472        0.495        0.956
+fast_hot_low 0.410        0.475        0.494        1.081
+============ ============ ============ ============ ============
 
 The driver's baseline string is switched between vdd and vss, so the
 baseline moves by 0.43 V/V at every frequency. At 1 MHz the CSA core with its
-bias lines (0.20 V/V to 0.44 V/V), the first shaper's copy follower and the
-mode line rb add paths that partly cancel. Three attempts are recorded in
-the design note on supply rejection, and none was taken. The one that
-brought tt to 0.318 V/V also lowered the full-scale peaks at tt by 2.5 %
-(range A) and 1.1 % (range B), which by estimate takes the range-A
-sensitivity at slow_cold under its stretch limit.
+bias lines (0.22 V/V to 0.72 V/V), the first shaper's copy follower (up to
+0.34 V/V) and the mode line rb (up to 0.36 V/V) add paths that partly cancel.
+The range-B figure at 1 MHz at tt rose from 0.58 V/V (commit b35b52e) to
+0.61 V/V with the power cut on the former merge (``signoff sim`` on commit
+1c0a095) and to 0.77 V/V once the merged extraction kept the input pair's
+whole gate-drain capacitance. Three
+attempts are recorded in the design note on supply rejection, and none was
+taken.
 
 Under a 10 MS/s SAR clock (``make sar-sampling``, runs/sar-sampling.md, commit
-f2a599d, CSA core extracted) the driver output kicks back by 25 mV to 33 mV
-and the worst sample error is 6.4 to 11.2 LSB, except in range B at
-slow_cold, where the SAR switch's own settling makes it 34.5 LSB. No row
+649d2d8, CSA core extracted) the driver output kicks back by 25 mV to 32 mV
+and the worst sample error is 6.4 to 12.7 LSB, except in range B at
+slow_cold, where the SAR switch's own settling makes it 35.1 LSB. No row
 judges this record.
 
 .. image:: plots/sar_sampling.png
@@ -278,19 +354,22 @@ judges this record.
 
 Each block's shortest bench and the pulse, linearity and pile-up benches were
 run once at the crossings that the locked corners leave out (``make
-crossings``, runs/crossings.md), with the CSA core extracted. Every loop keeps
-its margin and the bias starts at each crossing. The misses are listed in
-signoff/pending and summarised below.
+crossings``, runs/crossings.md, commit 649d2d8, whose circuits are those of
+the sign-off run), with the CSA core extracted. Every loop keeps its margin,
+the bias starts and every operating-point row holds at each crossing. The
+misses are listed in signoff/pending and summarised below. The crossing ff,
+bcs, 1.14 V, 85 C is now the locked corner fast_hot_low.
 
 ========================= =====================================================
 Crossing                  Missed rows (stretch rows left out)
 ========================= =====================================================
-ss, wcs, 1.14 V, 85 C     peaking 193.5 ns (A), 363.1 ns (B); nonlinearity A
-                          1.37 %; pile-up 13.3 %; margin 42.6 mV
-ff, bcs, 1.32 V, -20 C    peaking 124.5 ns (A), 232.9 ns (B)
-ff, bcs, 1.14 V, 85 C     nonlinearity 2.52 % (A), 6.05 % (B); pile-up 15.1 %
-ss, bcs, 1.14 V, -20 C    nonlinearity A 1.17 %; pile-up 1.08 %; margin 49.6 mV
-ff, wcs, 1.32 V, 85 C     pile-up 2.34 %
+ss, wcs, 1.14 V, 85 C     peaking 198.1 ns (A), 365.7 ns (B); nonlinearity A
+                          1.16 %; pile-up 14.4 %; margin 38.4 mV
+ff, bcs, 1.32 V, -20 C    peaking 234.4 ns (B), with 128.2 ns (A) 0.2 ns
+                          inside its window
+ff, bcs, 1.14 V, 85 C     nonlinearity 2.11 % (A), 6.42 % (B); pile-up 16.3 %
+ss, bcs, 1.14 V, -20 C    pile-up 1.09 %; margin 48.8 mV
+ff, wcs, 1.32 V, 85 C     pile-up 2.68 %
 ========================= =====================================================
 
 At the first two crossings the rppd and cap_cmim product alone is 1.22 and
@@ -310,10 +389,12 @@ Cell       Topology
 ========== ==============================================================
 bias       beta-multiplier on rppd with start-up, 10 uA to each block,
            vcm divider, CSA references from unit currents through rppd
-           (not from vdd), filtered by 5.25 Mohm and 96 pF
+           (not from vdd), the tap of the unused polarity switched off,
+           filtered by 5.25 Mohm and 96 pF
 csa_bias   bias lines of csa_core and their filters near 30 kHz
 csa_core   folded cascode, 5040/0.2 um PMOS input pair a side on a
-           1.72 mA tail, 0.2 mA cascode branches, rppd sink degeneration,
+           1.76 mA tail, 0.15 mA cascode branches (0.165 mA for positive
+           charge), rppd sink degeneration,
            gain-boosted output cascode, NMOS follower inside the loop;
            drawn and extracted
 csa        csa_core with Rf (rhigh) across Cf (cap_cmim), 3 Mohm and
@@ -329,8 +410,9 @@ driver     fully differential two-stage amplifier, gain 2, the last pole,
 channel    top cell: the blocks and the mode inverters
 ========== ==============================================================
 
-The supply current at tt is 2.41 mA in the CSA, 0.84 mA in shaper1, the
-biquad and the driver together, and 73 uA in the bias cell.
+The supply current at tt is 3.26 mA in range A with negative charge
+(3.910 mW), of which 0.842 mA goes to shaper1, the biquad and the driver
+together (sign-off run on commit @RUN@).
 
 9 Layout
 ========
@@ -349,9 +431,17 @@ n-well tied to vdd) is caught by LVS (runs/csa_core-signoff.md).
 10 Open items
 =============
 
-The rows that are missed are listed in ``signoff/pending``. Both ENC rows are
-out of reach within the power row. The supply row is missed at every corner
-after three attempts. The crossing misses of section 7 are listed. The
-first-shaper and biquad outputs reach 0.30 V to 0.36 V a side at the range-B
-full scale against the plan's budget of 0.31 V, while the pulses stay inside
-the SAR window and the linearity rows are met.
+The rows that are missed are listed in ``signoff/pending`` with their figures.
+Both ENC rows are missed, and the floor record no longer shows them out of
+reach. Both nonlinearity rows and the model's agreement are missed at
+fast_hot_low alone, where the CSA runs out of swing. The supply row is missed
+at every corner after three attempts. The two planted circuit faults cannot
+be shown by the sign-off: the driver's tail fault because the model's row
+already fails at fast_hot_low, and the polarity decode fault because the
+circuit it makes has no operating point, which the function bench's guard
+stops as an error. The extraction leaves out the kit's gate-to-contact
+coupling, which is a tool row with the bound of section 4.1 standing in. The
+crossing misses of section 7 are listed. The first-shaper and biquad outputs
+reach 0.30 V to 0.36 V a side at the range-B full scale against the plan's
+budget of 0.31 V, while the pulses stay inside the SAR window and the
+linearity rows are met at the first three corners.

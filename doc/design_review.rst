@@ -192,8 +192,9 @@ severity, what was done and the test or run that covers it.
        drive, so their resistance adds 15 ns to 21 ns of delay that does not
        follow rppd times cap_cmim. peaking_b was 359.8 ns against 360 ns.
      - medium
-     - The driver's switches were widened four times. The switches of
-       shaper1 and the biquad are listed in signoff/pending.
+     - The driver's switches were widened four times, and those of shaper1
+       and the biquad later too (case F1). peaking_b at slow_cold is
+       354.0 ns.
      - pulse_b and linearity_b at slow_cold
    * - V3
      - ENC at fast_hot, 85 C: 1105 e (A) and 1967 e (B). The pair alone gives
@@ -241,7 +242,12 @@ severity, what was done and the test or run that covers it.
    * - V8
      - Sensitivity at slow_cold below the stretch rows, through V1 and V2.
      - low
-     - Range A is 9.2 mV/fC after the fix of V1. Range B waits for V2.
+     - Not fixed. Range A is 8.97 mV/fC and range B 1.795 mV/fC at
+       slow_cold, both under their stretch limits of 9 and 1.8 mV/fC,
+       because cap_cmim spreads by 10 % either way and the merged
+       extraction now keeps the input pair's whole gate-drain capacitance
+       (case G1). The range-B gain is taken by the work on the whole
+       operating range.
      - sensitivity rows (stretch)
 
 5 Cases from the review of the first build and of the revised plan
@@ -253,8 +259,9 @@ models. The revised plan was then reviewed by hand calculation. The CSA core
 was resized once for its layout after these reviews, drawn, and extracted,
 and every channel row is now judged with the CSA core extracted (parallel
 fingers merged). The table gives each case, its severity, what was done and
-the test or run that covers it. Figures come from the sign-off run kept in
-runs/channel-signoff.md unless another run is named.
+the test or run that covers it. Figures in this section come from the
+sign-off run on commit 99e73b5, before the merge and the power cut of
+section 6, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +282,8 @@ runs/channel-signoff.md unless another run is named.
        at 5040/0.2 um a device, loads at 400/1 um, most sink degeneration
        that x allows (0.18 V), range-B Rf raised to 0.86 Mohm. ENC is 959 e
        (A) and 1585 e (B) at fast_hot and 85 C with the core extracted.
-       Both rows stay listed as out of reach.
+       Both rows stayed listed as out of reach until the floor was taken at
+       each corner's own currents (case H3).
      - enc_a and enc_b at every corner at 27 and 85 C with the breakdown by
        block and inside the core; the floor record of `make enc-floor`
        (runs/enc-floor.md)
@@ -372,3 +380,182 @@ which made every channel bench about eight times slower, so both
 configurations simulate it with its parallel fingers merged
 (tools/merge_fingers.py), a netlist that the sign-off checks against the
 schematic and against Magic's capacitance.
+
+6 Cases from the review of the drawn and extracted channel
+==========================================================
+
+The channel as built after the core was drawn was reviewed by four reviewers
+with no part in it: one for the extraction and the ENC, one for the circuit at
+its limits, one for the layout and the model, and one who used the project as
+a new user would. Each ran single benches at one corner on a clean clone. The
+revised plan was then reviewed by reading it with the lock and the records
+(cases H1 to H5). The table gives each case, its severity, what was done and
+the test or run that covers it. Cases that are taken by later work say so.
+Figures come from the sign-off run kept in runs/channel-signoff.md unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - enc_a at tt, 27 C: 837 e on the merged extraction, 880 e on Magic's
+       own per-finger netlist. The merge wrote each group with ng = N, and
+       the kit's outer fringe is cfrw/ng, so the pair kept one finger's
+       fringe and lost 0.5 pF of gate-drain capacitance (1.253 pF against
+       1.757 pF on xmin).
+     - high
+     - The merge writes each group as w/N, ng = 1, m = N with the junction
+       areas and perimeters of one finger. enc_a at tt is 879.78 e merged
+       against 879.80 e per finger at 27 C (ENC note). Every row was rerun
+       on the new merge.
+     - tests of tools/merge_fingers.py on the output form; the recorded
+       run in the ENC note; every channel row
+   * - G2
+     - signoff writes pre_layout = 0 on every extracted MOS, which removes
+       the kit's gate-to-contact estimate, and Magic's capacitance
+       extraction does not add that coupling back, so the extracted
+       figures are optimistic.
+     - high
+     - Listed in signoff/pending under extraction_gate_contact as a tool
+       row. ``make prelayout-bound`` reruns enc_a, enc_b and loop_csa with
+       pre_layout = 1 on the same extraction at every locked corner. The
+       bound adds 71 to 84 e to enc_a and 51 to 63 e to enc_b, and the CSA loop
+       keeps at least 63.2 deg on it.
+     - runs/prelayout-bound.md
+   * - G3
+     - Power at tt with pol = 1: 4.009 mW in range A and 4.006 mW in range
+       B, against 4 mW. The power bench ran range A with negative charge
+       alone.
+     - high
+     - The power row is judged in all four combinations. The CSA output
+       idles 0.1 V higher for positive charge, so the follower sink carries
+       13 uA more through its output conductance. The folding sinks, the
+       unused reference tap and the pcas replica were cut by 68 uW in all
+       (design note on power in both polarities). The worst combination is
+       3.934 mW.
+     - power row at four combinations
+   * - G4
+     - Nonlinearity at ff, 1.14 V, 85 C: 2.52 % (A) and 6.05 % (B). The
+       constant-gm current's drops across rppd grow while the supply is
+       low, so x runs onto the cascode's floor.
+     - high
+     - The corner is locked as fast_hot_low, and every row runs there.
+       nonlinearity_a (2.11 %), nonlinearity_b (6.42 %) and
+       model_agreement (17.0 %, through the same compression) are listed
+       in signoff/pending at that corner. The mend of the bias lines is
+       taken by the work on the whole operating range.
+     - every row at fast_hot_low
+   * - G5
+     - The chain benches did not check their operating point, and the ENC
+       tool accepted a gain 10 % off. A failed operating point once gave
+       2240 e (ENC note, attempt 5).
+     - medium
+     - Every chain bench compares the first point of each transient with
+       an op run of the same deck on in, csa_out, outp and outn (H2). The
+       ENC tool refuses a pulse gain more than 2 % from the ac gain. The
+       worst gain check in the sign-off run is 0.22 %.
+     - the op_step rows at every corner; tests of tools/enc.py at 1 % and
+       3 %
+   * - G6
+     - A clean clone whose python3 is 3.13 got scipy 1.18.1, and two model
+       tests failed on a ninth-order polynomial reference in seconds.
+     - high
+     - The reference is built stage by stage as zeros, poles and gain in
+       microseconds, and requirements.txt pins every package to versions
+       with wheels for Python 3.11 and 3.13.
+     - tests/test_model.py under both interpreters; .ci/run on a clean
+       clone with the minimal PATH
+   * - G7
+     - ``make run`` on a fresh clone failed in 20 s for want of the
+       extraction, and printed rows as on the schematic.
+     - medium
+     - ``make run`` builds the venv, the GDS and the merged extraction and
+       prints one table of the four combinations and the ENC of both modes
+       at 27 C and 85 C, naming the extracted core. It fails with the
+       reason when a figure is missing.
+     - ``make run`` on a fresh clone; tests of tools/run_table.py
+   * - G8
+     - The model's noise is white, read at two spot frequencies, so its
+       ENC is 5 % to 13 % under the transistors'.
+     - medium
+     - Taken by the work on the model (noise over the whole spectrum and a
+       model ENC row).
+     - not covered yet
+   * - G9
+     - The model's later stages are linear, so its linearity record reaches
+       a peak that the driver cannot give.
+     - medium
+     - Taken by the work on the model (swing and compression of each later
+       stage).
+     - not covered yet
+   * - G10
+     - csa_core layout: foldx is 2.2 mm of Metal2 (1341 fF), the input runs
+       beside the pair's n-well over untied substrate, the pair wells have
+       no tap ring, and the follower sits close to the pair.
+     - high
+     - Taken by the redraw of csa_core on the floorplan of the plan.
+     - not covered yet
+   * - G11
+     - The datasheet's modes table matched no run, review cases V2 and V8
+       were stale, and the records named seven commits.
+     - low
+     - The modes table comes from ``make run``, V2 and V8 are brought up to
+       date, and every figure of the README and the datasheet comes from
+       the sign-off run on one commit, or names its own commit with the
+       reason that it still holds.
+     - a read of the datasheet against runs/
+   * - H1
+     - SAR window at fast_hot_low once the CSA's compression there is
+       mended: the baseline is 0.42 vdd (0.479 V at 1.14 V) and a
+       full-scale pulse with bcs capacitors about 1.09 V, so range A peaks
+       at +0.614 V and range B at -0.604 V.
+     - high
+     - Taken by the work on the whole operating range (a baseline from a
+       reference that does not follow the supply). Today the window row
+       holds at fast_hot_low only because the CSA compresses there.
+     - window_modes at fast_hot_low
+   * - H2
+     - A fixed check of the CSA input against its reference fails good
+       circuits, because the pair's gate current through Rf puts the CSA
+       output 7.8 mV off at ff and 85 C.
+     - high
+     - The guard compares each transient's first point with an op run of
+       the same deck, with optran off in the op, and prints op_step_mv.
+       Fourteen project rows hold it under 1 mV at every corner. A good
+       circuit gives under 1 uV. A transient started by optran alone gave
+       341 mV (design note on the operating point of the chain benches).
+       Two ceiling rows hold enc_a and enc_b at the worst figures of the
+       sign-off run plus 1 %.
+     - the op_step rows; enc_a_ceiling and enc_b_ceiling
+   * - H3
+     - The floor behind the out-of-reach analysis used an ideal 1.72 mA
+       tail, while the constant-gm tail is 2.51 mA at fast_hot.
+     - high
+     - ``make enc-floor`` runs at each corner's own tail, sinks and loads,
+       with the most degeneration that 1.14 V allows. The floor is
+       794 e (A) and 1307 e (B) at fast_hot_low, 85 C. The range-A floor is
+       under 800 e at every point and the range-B floor under 1300 e at
+       every point but that one, so neither row is shown out of reach. Both
+       stay pending as unmet. The constant-gm tail is
+       kept.
+     - runs/enc-floor.md; the ENC note
+   * - H4
+     - The model's noise is referred to the CSA alone, so range B stays
+       about 12 % low with a perfect CSA fit.
+     - medium
+     - Taken by the work on the model.
+     - not covered yet
+   * - H5
+     - A cut of 50 uW from 4.009 mW leaves 3.959 mW, above 3.95 mW.
+     - medium
+     - The cut is 75 uW in the worst combination, from the folding sinks
+       (27 uA each), the unused reference tap and the pcas replica. The
+       tail and the later stages (0.842 mA) keep their currents, and this
+       split is the budget of the work that follows.
+     - power row at four combinations; later_stage_current

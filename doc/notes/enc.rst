@@ -3,8 +3,9 @@ ENC against its limits
 
 The ENC rows (800 e in range A at 18.5 pF, 1300 e in range B at 40 pF, at the
 worst corner) are not met yet. Each attempt is recorded here with the run that
-measured it. Every figure is a .noise estimate on the schematic, from the
-enc_a and enc_b benches.
+measured it. Every figure is a .noise estimate from the enc_a and enc_b
+benches, on the schematic up to attempt 6 and with the CSA core extracted
+from attempt 7 on.
 
 Attempt 1
 ---------
@@ -320,62 +321,64 @@ under build/ and points the channel configuration's csa_core_netlist at it,
 so no configuration in signoff/ changes. The record checks in every run's netlist
 that all 17 csa_core devices carry the intended setting. The true figure
 lies between the two runs. The figures at tt and at the worst points are
-given below (CSA core extracted, every other block from its schematic).
+given below (``make prelayout-bound`` on commit 649d2d8, whose circuits are
+those of the sign-off run, CSA core extracted, every other block from its
+schematic).
 
 =========================  ===============  ===============  ==================
 Row                        pre_layout = 0   pre_layout = 1   where
 =========================  ===============  ===============  ==================
-enc_a                      880 e            953 e            tt, 27 C
-enc_a                      1028 e           1112 e           fast_hot_low, 85 C
-enc_b                      1674 e           1737 e           fast_hot_low, 85 C
-CSA loop margin            62.2 deg         64.5 deg         slow_cold, 0 pF, B
+enc_a                      878 e            951 e            tt, 27 C
+enc_a                      1026 e           1110 e           fast_hot_low, 85 C
+enc_b                      1673 e           1735 e           fast_hot_low, 85 C
+CSA loop margin            61.2 deg         63.2 deg         slow_cold, 0 pF, B
 =========================  ===============  ===============  ==================
 
-The bound adds 50 to 84 e to every ENC figure. The CSA loop margin holds
-55 degrees on the bound at every corner, detector capacitance and range, and
-its least value rises. The tool's handling stays listed in signoff/pending as a 'tool:'
-row.
+The bound adds 71 to 84 e to enc_a and 51 to 63 e to enc_b. The CSA loop
+margin holds 55 degrees on the bound at every corner, detector capacitance
+and range, and its least value rises. The tool's handling stays listed in
+signoff/pending as a 'tool:' row.
 
 Floor at the design's own currents
 ----------------------------------
 
 The constant-gm tail follows the corner. The floor record (`make enc-floor`,
-runs/enc-floor.md) takes the tail, sink and load currents, the input voltage
-and the fold voltage from the channel's own operating point at every locked
-corner at 27 C and 85 C, and the peaking times from pulse_a and pulse_b at
-the same points. The tail is 1.44 mA at slow_cold and 27 C, 1.76 mA at tt and
-27 C, 2.52 mA at fast_hot and 85 C and 2.31 mA at fast_hot_low and 85 C. The
-drawn sinks and loads are placed on the fold nodes with the most degeneration
-that 1.14 V allows. Each takes its drawn drop plus its idle margin above the
-50 mV saturation row at fast_hot_low and 85 C, which gives 172 ohm a sink and
-192 ohm a load. The cascodes, the booster, the bias lines, the reference
-filter and the later stages are left out.
+runs/enc-floor.md, commit 9ed72c2) takes the tail, sink and load currents,
+the input voltage and the fold voltage from the channel's own operating point
+at every locked corner at 27 C and 85 C, and the peaking times from pulse_a
+and pulse_b at the same points. The tail is 1.45 mA at slow_cold and 27 C,
+1.76 mA at tt and 27 C, 2.53 mA at fast_hot and 85 C and 2.31 mA at
+fast_hot_low and 85 C. The drawn sinks and loads are placed on the fold nodes
+with the most degeneration that 1.14 V allows. Each takes its drawn drop plus
+its idle margin above the 50 mV saturation row at fast_hot_low and 85 C, which
+gives 172 ohm a sink and 192 ohm a load. The cascodes, the booster, the bias
+lines, the reference filter and the later stages are left out.
 
 The floor at 85 C, where both rows are worst, is given below with the figure
-of the design (CSA core extracted, pre_layout = 0, runs/prelayout-bound.md),
-in e.
+of the design from the sign-off run on the same circuit (CSA core extracted,
+pre_layout = 0), in e.
 
 ==============  ========  ========  ========  ========
 Corner          A floor   A design  B floor   B design
 ==============  ========  ========  ========  ========
-tt              766       969       1258      1609
-slow_cold       745       942       1234      1605
-fast_hot        792       1005      1302      1619
-fast_hot_low    801       1028      1314      1674
+tt              761       966       1250      1607
+slow_cold       739       939       1226      1603
+fast_hot        787       1004      1295      1618
+fast_hot_low    794       1026      1307      1673
 ==============  ========  ========  ========  ========
 
-At 27 C every floor is lower (680 to 734 e in range A, 1114 to 1198 e in
-range B). By this record, enc_a is within reach of its floor at seven of the
-eight corner and temperature points. It misses by 1 e at fast_hot_low and
-85 C, which is within the error of the floor's method, so the row is not
-shown out of reach. enc_b is within reach at six of the eight, and its floor
-is 2 e and 14 e over at fast_hot and fast_hot_low at 85 C. The earlier
-analysis, which found both rows out of reach on a 1.72 mA ideal tail with no
-sinks or loads, does not stand. Both rows stay in signoff/pending as unmet
-with their best figures, 1028 e and 1674 e at fast_hot_low and 85 C.
+At 27 C every floor is lower (675 to 729 e in range A, 1107 to 1190 e in
+range B). By this record, enc_a is within reach of its floor at all eight
+corner and temperature points, with 95 e of room at fast_hot_low and 85 C.
+enc_b is within reach at seven of the eight, and its floor is 7 e over at
+fast_hot_low and 85 C, which is within the error of the floor's method, so
+neither row is shown out of reach. The earlier analysis, which found both
+rows out of reach on a 1.72 mA ideal tail with no sinks or loads, does not
+stand. Both rows stay in signoff/pending as unmet with their best figures,
+1026 e and 1673 e at fast_hot_low and 85 C.
 
-The room that the floor leaves is small. At fast_hot and 85 C it is 111 e in
-range A, against a booster share of 438 e and about 250 e from the bias
+The room that the floor leaves is small. At fast_hot_low and 85 C it is 95 e
+in range A, against a booster share of 445 e and about 250 e from the bias
 lines and later stages in the design today, and there is none in range B.
 Closing either row therefore needs the booster's share cut to a few tens of
 electrons and the range-B later stages near the floor, and the loads
@@ -383,5 +386,5 @@ degenerated as assumed here.
 
 The constant-gm tail is kept. With the tail, sink and load currents held at
 their tt, 27 C values, as a bias flat over temperature would give, the floor
-at fast_hot and 85 C rises from 792 e to 888 e in range A and from 1302 e to
-1437 e in range B.
+at fast_hot and 85 C rises from 787 e to 881 e in range A and from 1295 e to
+1426 e in range B.

@@ -61,3 +61,17 @@ The last case is the failure this guard is for. Its power reads as a pass,
 and the step of 341 mV on the chain fails the guard's row. A good circuit
 gives steps of under 1 uV, because the transient's own operating point is the
 same solution as the op run's.
+
+Planted polarity decode fault
+-----------------------------
+
+The planted fault that feeds pp from the pol pin selects both polarity paths
+at once. Its circuit has no operating point that Newton iteration, gmin
+stepping or source stepping find, on the circuit before the power cut (commit
+90d7ce1) as well as after it, so the function bench now stops at the guard's
+op with an error (``signoff run`` on commit 9ed72c2). Before the guard,
+ngspice fell back on a short transient from zero and the bench printed 0 modes
+from a state that was no operating point, which the sign-off counted as the
+catch. The sign-off counts an aborted run as no catch, so the fault is listed
+in signoff/pending. The guard is kept as it is, because a circuit with no
+operating point must not give figures.

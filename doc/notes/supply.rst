@@ -101,3 +101,15 @@ of picofarads, and a buffered level under 1.14 V forces a lower xref. The CSA
 path (0.17 to 0.46 V/V at 1 MHz) lies in the drawn core and its bias lines and
 was not isolated further. A change to the core needs a new layout and
 extraction.
+
+After the merge and the power cut
+---------------------------------
+
+The merged extraction now keeps every finger's outer fringe of the input pair
+(ENC note), and the folding sinks carry 27 uA less (note on power in both
+polarities). ``make supply`` on commit 649d2d8 gives 0.766 V/V at tt, 0.768 V/V
+at slow_cold and 0.956 V/V at fast_hot, and the sign-off run gives 1.081 V/V
+at fast_hot_low, each worst in range B at 1 MHz except slow_cold (range A,
+1 MHz). The CSA core with its bias lines is now the largest share at 1 MHz in
+range B (0.60 V/V at tt, 0.72 V/V at fast_hot). The row stays in
+signoff/pending.

@@ -16,8 +16,8 @@ Python 3.11 or 3.13, with the exact versions of `requirements.txt`.
 
 | command | what it prints | time on 8 cores |
 |---------|----------------|-----------------|
-| `make run` | the table below; it also writes `doc/plots/pulses_tt.png` | about 3 minutes from a fresh clone (183 s measured, 130 s of it simulation) |
-| `make check` | the tests' summary, then each configuration's sign-off table and verdict, SIGNOFF OPEN while `signoff/pending` has rows | about 15 minutes |
+| `make run` | the table below; it also writes `doc/plots/pulses_tt.png` | about 3 minutes from a fresh clone (162 s measured) |
+| `make check` | the tests' summary, then each configuration's sign-off table and verdict, SIGNOFF OPEN while `signoff/pending` has rows | about 15 minutes (the sign-off of both configurations took 14 minutes) |
 
 `make run` makes the venv, draws and extracts csa_core (`make gds`,
 `make extract`), and runs the benches function, window, enc_a and enc_b at tt,
@@ -29,16 +29,16 @@ prints:
 make run: corner tt (tt devices, 1.20 V, 27 C)
 netlist: CSA core (csa_core) extracted from its layout, every other block (bias, csa_bias, shaper1, biquad, driver) from its schematic
 
-range, pol               charge                   peak   peaking   sensitivity   baseline
-A, 0 (negative), mode A  -100 fC on 18.5 pF  1002.5 mV  155.6 ns  10.025 mV/fC  -504.5 mV
-A, 1 (positive)          +100 fC on 18.5 pF  1011.4 mV  155.6 ns  10.114 mV/fC  +504.7 mV
-B, 0 (negative)          -500 fC on 40 pF     982.3 mV  293.3 ns   1.965 mV/fC  -502.9 mV
-B, 1 (positive), mode B  +500 fC on 40 pF     988.5 mV  292.3 ns   1.977 mV/fC  +506.0 mV
+range, pol               charge                  peak   peaking  sensitivity   baseline
+A, 0 (negative), mode A  -100 fC on 18.5 pF  990.2 mV  159.7 ns  9.902 mV/fC  -504.4 mV
+A, 1 (positive)          +100 fC on 18.5 pF  995.9 mV  159.7 ns  9.959 mV/fC  +504.9 mV
+B, 0 (negative)          -500 fC on 40 pF    982.6 mV  294.9 ns  1.965 mV/fC  -502.7 mV
+B, 1 (positive), mode B  +500 fC on 40 pF    988.4 mV  294.0 ns  1.977 mV/fC  +506.2 mV
 sensitivity is the full-scale peak over its charge; baseline is outp - outn at rest
 
 ENC, .noise estimate                         27 C    85 C
-mode A: range A, negative charge, 18.5 pF   837 e   923 e
-mode B: range B, positive charge, 40 pF    1402 e  1574 e
+mode A: range A, negative charge, 18.5 pF   878 e   966 e
+mode B: range B, positive charge, 40 pF    1431 e  1607 e
 
 function: 2 of 2 modes correct; SAR window: 4 of 4 combinations inside
 ```
@@ -57,7 +57,8 @@ signoff sim signoff/channel.toml pulse_a --corner slow_cold --samples 0 --out bu
 ```
 
 It prints the bench's figures and its rows (`pulse_a slow_cold:
-peaking_ns=184.48, peak_mv=902.12, undershoot_pct=0.52899`, about 40 s), and
+op_step_mv=0.00042602, peaking_ns=188.37, peak_mv=895.67,
+undershoot_pct=0.5397`, about 40 s), and
 leaves `build/pulse_a/spec/values.csv`, `table.md` and the run folder
 `pulse_a/slow_cold/` with its deck, logs and waveforms. `signoff help spec`
 tells the rest; the benches are listed in `signoff/channel.toml`.
@@ -93,58 +94,75 @@ testbench simulates.
 ## 2 Results
 
 The table gives every row of the specification with its worst figure over the
-corners tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives) and
-fast_hot (ff, 1.32 V, 85 C, bcs passives). Binding rows are judged with the
-CSA core extracted from its layout, and every other block from its schematic.
-Every figure comes from the run `signoff run signoff/channel.toml` on commit
-99e73b5, whose table is kept in `runs/channel-signoff.md`, and the CSA loop
-margin also from `signoff run signoff/csa_core.toml` on the same commit
-(`runs/csa_core-signoff.md`). ENC is a .noise estimate. In the source column,
-extracted CSA means the CSA core from its extracted layout and every other
-block from its schematic, extracted means csa_core alone from its layout, and
-model, extracted CSA means the real-number model, fitted in the same run,
-against the former.
+locked corners tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives),
+fast_hot (ff, 1.32 V, 85 C, bcs passives) and fast_hot_low (ff, 1.14 V, 85 C,
+bcs passives). Binding rows are judged with the CSA core extracted from its
+layout and every other block from its schematic. Every figure comes from the
+run `signoff run signoff/channel.toml` on commit @RUN@, whose table is kept in
+`runs/channel-signoff.md`, and the CSA loop margin also from `signoff run
+signoff/csa_core.toml` on the same commit (`runs/csa_core-signoff.md`). ENC is
+a .noise estimate. Beside each ENC figure is its bound with the kit's
+gate-to-contact estimate put back (`pre_layout=1`, `make prelayout-bound`,
+`runs/prelayout-bound.md`, same circuit), because the sign-off's extraction
+leaves it out. In the source column, extracted CSA means the CSA core from its
+extracted layout and every other block from its schematic, extracted means
+csa_core alone from its layout, and model, extracted CSA means the real-number
+model, fitted in the same run, against the former.
 
-| row                                   | limit            | worst figure | where                      | source               | status       |
-|---------------------------------------|------------------|--------------|----------------------------|----------------------|--------------|
-| ENC, range A, 18.5 pF                 | 800 e            | 959 e        | fast_hot, 85 C             | extracted CSA        | out of reach |
-| ENC, range B, 40 pF                   | 1300 e           | 1585 e       | fast_hot, 85 C             | extracted CSA        | out of reach |
-| peaking time, range A                 | 128 to 192 ns    | 132.5 ns     | fast_hot (184.5 slow_cold) | extracted CSA        | met          |
-| peaking time, range B                 | 240 to 360 ns    | 243.5 ns     | fast_hot (352.3 slow_cold) | extracted CSA        | met          |
-| undershoot, range A                   | 2 %              | 0.91 %       | fast_hot                   | extracted CSA        | met          |
-| undershoot, range B                   | 2 %              | 0.80 %       | fast_hot                   | extracted CSA        | met          |
-| undershoot, range A, 20 samples       | 2 %              | 0.74 %       | tt                         | extracted CSA        | met          |
-| undershoot, range B, 20 samples       | 2 %              | 0.78 %       | tt                         | extracted CSA        | met          |
-| nonlinearity, range A, 100 fC         | 1 %              | 0.54 %       | slow_cold                  | extracted CSA        | met          |
-| nonlinearity, range B, 500 fC         | 1 %              | 0.14 %       | fast_hot                   | extracted CSA        | met          |
-| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 59.4 deg     | slow_cold, 0 pF, range B   | extracted            | met          |
-| shaper1 phase margin                  | 45 deg           | 60.0 deg     | fast_hot                   | extracted CSA        | met          |
-| biquad phase margin                   | 45 deg           | 106.3 deg    | fast_hot                   | extracted CSA        | met          |
-| driver phase margin                   | 45 deg           | 54.0 deg     | tt                         | extracted CSA        | met          |
-| bias start-up                         | 1                | 1            | every corner               | extracted CSA        | met          |
-| function, both modes                  | 2 modes          | 2            | every corner               | extracted CSA        | met          |
-| power, 1.2 V, 27 C                    | 4 mW             | 3.99 mW      | tt                         | extracted CSA        | met          |
-| model against transistors             | 3 %              | 1.44 %       | slow_cold, range A         | model, extracted CSA | met          |
-| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 9.03 mV/fC   | slow_cold (10.93 fast_hot) | extracted CSA        | met          |
-| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.794 mV/fC  | slow_cold (2.166 fast_hot) | extracted CSA        | missed       |
-| baseline offset, 20 samples (stretch) | 20 mV            | -12.0 mV     | tt, range B                | extracted CSA        | met          |
+| row                                   | limit            | worst figure       | where                            | source               | status  |
+|---------------------------------------|------------------|--------------------|----------------------------------|----------------------|---------|
+| ENC, range A, 18.5 pF                 | 800 e            | 1026 e (bound 1110 e) | fast_hot_low, 85 C            | extracted CSA        | missed  |
+| ENC, range B, 40 pF                   | 1300 e           | 1673 e (bound 1735 e) | fast_hot_low, 85 C            | extracted CSA        | missed  |
+| peaking time, range A                 | 128 to 192 ns    | 188.4 ns           | slow_cold (136.7 fast_hot)       | extracted CSA        | met     |
+| peaking time, range B                 | 240 to 360 ns    | 245.7 ns           | fast_hot (354.0 slow_cold)       | extracted CSA        | met     |
+| undershoot, range A                   | 2 %              | 0.95 %             | fast_hot                         | extracted CSA        | met     |
+| undershoot, range B                   | 2 %              | 1.06 %             | fast_hot_low                     | extracted CSA        | met     |
+| undershoot, range A, 20 samples       | 2 %              | 0.80 %             | tt                               | extracted CSA        | met     |
+| undershoot, range B, 20 samples       | 2 %              | 0.80 %             | tt                               | extracted CSA        | met     |
+| nonlinearity, range A, 100 fC         | 1 %              | 2.11 %             | fast_hot_low (0.45 slow_cold)    | extracted CSA        | missed  |
+| nonlinearity, range B, 500 fC         | 1 %              | 6.42 %             | fast_hot_low (0.16 fast_hot)     | extracted CSA        | missed  |
+| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 61.2 deg           | slow_cold, 0 pF, range B         | extracted            | met     |
+| shaper1 phase margin                  | 45 deg           | 59.0 deg           | fast_hot_low                     | extracted CSA        | met     |
+| biquad phase margin                   | 45 deg           | 106.0 deg          | fast_hot_low                     | extracted CSA        | met     |
+| driver phase margin                   | 45 deg           | 51.9 deg           | fast_hot_low                     | extracted CSA        | met     |
+| bias start-up                         | 1                | 1                  | every corner                     | extracted CSA        | met     |
+| function, both modes                  | 2 modes          | 2                  | every corner                     | extracted CSA        | met     |
+| power, 1.2 V, 27 C, every mode        | 4 mW             | 3.934 mW           | tt, range A, pol 1               | extracted CSA        | met     |
+| model against transistors             | 3 %              | 17.0 %             | fast_hot_low, range B (0.98 slow_cold) | model, extracted CSA | missed |
+| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 8.97 mV/fC         | slow_cold (10.73 fast_hot)       | extracted CSA        | missed  |
+| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.795 mV/fC        | slow_cold (2.164 fast_hot)       | extracted CSA        | missed  |
+| baseline offset, 20 samples (stretch) | 20 mV            | 11.6 mV            | tt, pol 1                        | extracted CSA        | met     |
 
-Both ENC rows are out of reach within the power row: the input pair, the
-detector resistance and Rf alone give 837 e and 1353 e at fast_hot and 85 C
-(`make enc-floor`, `runs/enc-floor.md`), and the attempts are recorded in
-`doc/notes/enc.rst`. The project's own rows (pile-up, the SAR window in all
-four modes, the pole-zero copy offset, the later-stage current and the CSA
-core's saturation margin) are met. The project's supply row, at most 0.1 V/V
-from vdd to the differential output at 1 kHz and 1 MHz, is missed at every
-corner, worst 0.723 V/V at slow_cold in range A at 1 MHz, after three attempts
-recorded in `doc/notes/supply.rst`. All of these are given in the datasheet
-(`doc/datasheet.rst`) with the crossings of `runs/crossings.md`, the
-real-number model's records and the SAR sampling record. The open rows are
-listed in `signoff/pending`. Both planted circuit faults are caught by the
-run: the driver's tail of 9 units in place of 18 moves the model's peak error
-to 33.1 %, and the polarity decode fault fails the function row. The design
-review is kept in `doc/design_review.rst`, and each design failure met has a
-note in `doc/notes/`.
+The CSA runs out of swing at fast_hot_low, where the drops of its
+constant-gm bias current across rppd are largest while the supply is lowest,
+so both nonlinearity rows and the model's agreement, which follows the
+compressed pulse there, are missed at that corner alone and listed in
+`signoff/pending`. Both ENC rows are missed. At each corner's own tail, sinks
+and loads, the input pair, the detector resistance and Rf give a floor of
+794 e in range A and 1307 e in range B at fast_hot_low and 85 C (`make
+enc-floor`, `runs/enc-floor.md`), so neither row is shown out of reach, and
+the attempts are recorded in `doc/notes/enc.rst`. The range-A sensitivity
+fell under its stretch limit at slow_cold once the merged extraction kept the
+input pair's whole gate-drain capacitance.
+
+The project's own rows hold the operating point of every chain bench (each
+transient's first point within 1 mV of an operating-point run of the same
+deck, under 1 uV in every run), the ENC ceilings (1036.2 e and 1689.3 e, the
+worst figures above plus 1 %), pile-up, the SAR window in all four modes, the
+pole-zero copy offset, the later-stage current (0.842 mA) and the CSA core's
+saturation margin (51.2 mV at fast_hot_low), and all are met. The project's
+supply row, at most 0.1 V/V from vdd to the differential output at 1 kHz and
+1 MHz, is missed at every corner, worst 1.081 V/V at fast_hot_low in range B
+at 1 MHz, after three attempts recorded in `doc/notes/supply.rst`. The open
+rows are listed in `signoff/pending`, together with the tool row of the
+extraction's missing gate-to-contact coupling and the crossings. Of the
+planted circuit faults, the driver's tail of 9 units in place of 18 cannot be
+shown while the model's agreement already fails at fast_hot_low, and the
+polarity decode fault leaves the circuit with no operating point, which the
+function bench's guard now stops as an error that the sign-off does not count
+as a catch, so both stand in `signoff/pending`. The layout fault is caught by
+LVS. The design review is kept in `doc/design_review.rst`, and each design
+failure met has a note in `doc/notes/`.
 
 ![Pulses of the four mode combinations at tt, CSA core extracted](doc/plots/pulses_tt.png)
 
@@ -175,7 +193,10 @@ closed.
 Every binding row of the channel is judged with the CSA core extracted. Magic
 writes one transistor for each gate finger, which slows every channel bench
 about eight times, so `make extract` merges the parallel fingers
-(`tools/merge_fingers.py`) and both configurations simulate that netlist. The
+(`tools/merge_fingers.py`), writing each group as one finger's width with
+`m` set to the finger count, and both configurations simulate that netlist.
+That form keeps every per-finger term of the kit's model and gives Magic's
+own per-finger netlist to 0.002 % of ENC (`doc/notes/enc.rst`). The
 sign-off checks it against the schematic and against Magic's own capacitance.
 The other blocks are simulated from their schematics.
 
@@ -183,8 +204,9 @@ The make targets below run outside CI and record their results in `runs/`.
 
 | target | what it does |
 |--------|--------------|
-| `make run` | every mode at tt, with peak, peaking time and ENC, and the four full-scale pulses in `doc/plots/pulses_tt.png` |
-| `make enc-floor` | the bare input pair through an ideal CR-RC^4 at the worst ENC corners, `runs/enc-floor.md` |
+| `make run` | the four combinations of range and pol at tt with ENC of both modes, and the four full-scale pulses in `doc/plots/pulses_tt.png` (Getting started) |
+| `make enc-floor` | the input pair, sinks and loads at each corner's own currents through an ideal CR-RC^4, every locked corner at 27 and 85 C, `runs/enc-floor.md` |
+| `make prelayout-bound` | enc_a, enc_b and loop_csa on the merged extraction with `pre_layout=0` and again with `pre_layout=1`, every locked corner, `runs/prelayout-bound.md` |
 | `make crossings` | each block's shortest bench at the corner crossings, `runs/crossings.md` |
 | `make layout-plot` | `doc/plots/csa_core_layout.png` from the drawn core |
 | `make enc-sweep` | ENC against detector capacitance at tt, 27 and 85 C, `runs/enc-sweep.md` and `doc/plots/enc_vs_cdet.png` |

@@ -1,6 +1,6 @@
 # Block benches at the corner crossings
 
-Written by `make crossings` (tools/crossings.py) on commit c37313c, with the CSA core extracted as in the channel configuration and every other block from its schematic. This file is generated. Each table is the one that `signoff sim` left for one crossing, copied unchanged. These runs are outside CI and gate nothing; a missed row here is listed in signoff/pending.
+Written by `make crossings` (tools/crossings.py) on commit 649d2d8, with the CSA core extracted as in the channel configuration and every other block from its schematic. This file is generated. Each table is the one that `signoff sim` left for one crossing, copied unchanged. These runs are outside CI and gate nothing; a missed row here is listed in signoff/pending.
 
 | crossing | process | vdd (V) | temp (C) | passives | what it tries |
 |---|---|---|---|---|---|
@@ -14,98 +14,123 @@ Written by `make crossings` (tools/crossings.py) on commit c37313c, with the CSA
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peaking time, range A, untrimmed | at least 128, at most 192 | 193.52 | ns | ss_wcs_hot | 193.52 | 193.52 | missed on the schematic |
-| peaking time, range B, untrimmed | at least 240, at most 360 | 363.1 | ns | ss_wcs_hot | 363.1 | 363.1 | missed on the schematic |
-| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.54464 | % | ss_wcs_hot | 0.54464 | 0.54464 | met on the schematic |
-| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 0.81734 | % | ss_wcs_hot | 0.81734 | 0.81734 | met on the schematic |
-| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 1.3693 | % | ss_wcs_hot | 1.3693 | 1.3693 | missed on the schematic |
-| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 0.1025 | % | ss_wcs_hot | 0.1025 | 0.1025 | met on the schematic |
-| sensitivity, range A, untrimmed | at least 9, at most 11 | 8.3743 | mV/fC | ss_wcs_hot | 8.3743 | 8.3743 | missed on the schematic (stretch) |
-| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 1.732 | mV/fC | ss_wcs_hot | 1.732 | 1.732 | missed on the schematic (stretch) |
-| CSA loop phase margin, both ranges | at least 55 | 61.808 | deg | ss_wcs_hot cdet=0 range=1 | 61.808 | 94.912 | met on the schematic |
-| first shaper, least of its differential and common-mode loops | at least 45 | 60.81 | deg | ss_wcs_hot | 60.81 | 60.81 | met on the schematic |
+| peaking time, range A, untrimmed | at least 128, at most 192 | 198.1 | ns | ss_wcs_hot | 198.1 | 198.1 | missed on the schematic |
+| peaking time, range B, untrimmed | at least 240, at most 360 | 365.67 | ns | ss_wcs_hot | 365.67 | 365.67 | missed on the schematic |
+| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.56631 | % | ss_wcs_hot | 0.56631 | 0.56631 | met on the schematic |
+| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 0.8208 | % | ss_wcs_hot | 0.8208 | 0.8208 | met on the schematic |
+| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 1.1553 | % | ss_wcs_hot | 1.1553 | 1.1553 | missed on the schematic |
+| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 0.12459 | % | ss_wcs_hot | 0.12459 | 0.12459 | met on the schematic |
+| sensitivity, range A, untrimmed | at least 9, at most 11 | 8.3063 | mV/fC | ss_wcs_hot | 8.3063 | 8.3063 | missed on the schematic (stretch) |
+| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 1.7308 | mV/fC | ss_wcs_hot | 1.7308 | 1.7308 | missed on the schematic (stretch) |
+| CSA loop phase margin, both ranges | at least 55 | 64.652 | deg | ss_wcs_hot cdet=0 range=1 | 64.652 | 95 | met on the schematic |
+| first shaper, least of its differential and common-mode loops | at least 45 | 60.819 | deg | ss_wcs_hot | 60.819 | 60.819 | met on the schematic |
 | biquad, least of its differential and common-mode loops | at least 45 | 109.31 | deg | ss_wcs_hot | 109.31 | 109.31 | met on the schematic |
 | ADC driver with its SAR load, least of its loops | at least 45 | 55.735 | deg | ss_wcs_hot | 55.735 | 55.735 | met on the schematic |
 | bias leaves the zero-current state after a supply ramp | at least 1 | 1 |  | ss_wcs_hot | 1 | 1 | met on the schematic |
-| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 13.282 | % | ss_wcs_hot | 13.282 | 13.282 | missed on the schematic |
-| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 42.594 | mV | ss_wcs_hot pol=1 | 42.594 | 43.241 | missed on the schematic |
+| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 14.392 | % | ss_wcs_hot | 14.392 | 14.392 | missed on the schematic |
+| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 38.411 | mV | ss_wcs_hot pol=0 | 38.411 | 44.45 | missed on the schematic |
+| pulse_a bench, first transient point against its operating point | at most 1 | 0.00043567 | mV | ss_wcs_hot | 0.00043567 | 0.00043567 | met on the schematic |
+| pulse_b bench, first transient point against its operating point | at most 1 | 0.00033224 | mV | ss_wcs_hot | 0.00033224 | 0.00033224 | met on the schematic |
+| linearity_a bench, first transient point against its operating point | at most 1 | 0.00043567 | mV | ss_wcs_hot | 0.00043567 | 0.00043567 | met on the schematic |
+| linearity_b bench, first transient point against its operating point | at most 1 | 0.00033224 | mV | ss_wcs_hot | 0.00033224 | 0.00033224 | met on the schematic |
+| pileup bench, first transient point against its operating point | at most 1 | 0.00033224 | mV | ss_wcs_hot | 0.00033224 | 0.00033224 | met on the schematic |
 
 ## ff_bcs_cold
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peaking time, range A, untrimmed | at least 128, at most 192 | 124.47 | ns | ff_bcs_cold | 124.47 | 124.47 | missed on the schematic |
-| peaking time, range B, untrimmed | at least 240, at most 360 | 232.87 | ns | ff_bcs_cold | 232.87 | 232.87 | missed on the schematic |
-| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.661 | % | ff_bcs_cold | 0.661 | 0.661 | met on the schematic |
-| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 0.62333 | % | ff_bcs_cold | 0.62333 | 0.62333 | met on the schematic |
-| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 0.49503 | % | ff_bcs_cold | 0.49503 | 0.49503 | met on the schematic |
-| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 0.022102 | % | ff_bcs_cold | 0.022102 | 0.022102 | met on the schematic |
-| sensitivity, range A, untrimmed | at least 9, at most 11 | 11.638 | mV/fC | ff_bcs_cold | 11.638 | 11.638 | missed on the schematic (stretch) |
-| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 2.2659 | mV/fC | ff_bcs_cold | 2.2659 | 2.2659 | missed on the schematic (stretch) |
-| CSA loop phase margin, both ranges | at least 55 | 58.08 | deg | ff_bcs_cold cdet=0 range=1 | 58.08 | 92.203 | met on the schematic |
-| first shaper, least of its differential and common-mode loops | at least 45 | 62.42 | deg | ff_bcs_cold | 62.42 | 62.42 | met on the schematic |
+| peaking time, range A, untrimmed | at least 128, at most 192 | 128.16 | ns | ff_bcs_cold | 128.16 | 128.16 | met on the schematic |
+| peaking time, range B, untrimmed | at least 240, at most 360 | 234.41 | ns | ff_bcs_cold | 234.41 | 234.41 | missed on the schematic |
+| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.68344 | % | ff_bcs_cold | 0.68344 | 0.68344 | met on the schematic |
+| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 0.62947 | % | ff_bcs_cold | 0.62947 | 0.62947 | met on the schematic |
+| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 0.36007 | % | ff_bcs_cold | 0.36007 | 0.36007 | met on the schematic |
+| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 0.023551 | % | ff_bcs_cold | 0.023551 | 0.023551 | met on the schematic |
+| sensitivity, range A, untrimmed | at least 9, at most 11 | 11.51 | mV/fC | ff_bcs_cold | 11.51 | 11.51 | missed on the schematic (stretch) |
+| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 2.2662 | mV/fC | ff_bcs_cold | 2.2662 | 2.2662 | missed on the schematic (stretch) |
+| CSA loop phase margin, both ranges | at least 55 | 59.808 | deg | ff_bcs_cold cdet=0 range=1 | 59.808 | 91.54 | met on the schematic |
+| first shaper, least of its differential and common-mode loops | at least 45 | 62.43 | deg | ff_bcs_cold | 62.43 | 62.43 | met on the schematic |
 | biquad, least of its differential and common-mode loops | at least 45 | 106.22 | deg | ff_bcs_cold | 106.22 | 106.22 | met on the schematic |
 | ADC driver with its SAR load, least of its loops | at least 45 | 51.53 | deg | ff_bcs_cold | 51.53 | 51.53 | met on the schematic |
 | bias leaves the zero-current state after a supply ramp | at least 1 | 1 |  | ff_bcs_cold | 1 | 1 | met on the schematic |
-| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 0.64906 | % | ff_bcs_cold | 0.64906 | 0.64906 | met on the schematic |
-| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 69.704 | mV | ff_bcs_cold pol=1 | 69.704 | 93.202 | met on the schematic |
+| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 0.65966 | % | ff_bcs_cold | 0.65966 | 0.65966 | met on the schematic |
+| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 64.829 | mV | ff_bcs_cold pol=1 | 64.829 | 98.82 | met on the schematic |
+| pulse_a bench, first transient point against its operating point | at most 1 | 0.00040742 | mV | ff_bcs_cold | 0.00040742 | 0.00040742 | met on the schematic |
+| pulse_b bench, first transient point against its operating point | at most 1 | 0.00046322 | mV | ff_bcs_cold | 0.00046322 | 0.00046322 | met on the schematic |
+| linearity_a bench, first transient point against its operating point | at most 1 | 0.00040742 | mV | ff_bcs_cold | 0.00040742 | 0.00040742 | met on the schematic |
+| linearity_b bench, first transient point against its operating point | at most 1 | 0.00046322 | mV | ff_bcs_cold | 0.00046322 | 0.00046322 | met on the schematic |
+| pileup bench, first transient point against its operating point | at most 1 | 0.00046322 | mV | ff_bcs_cold | 0.00046322 | 0.00046322 | met on the schematic |
 
 ## ff_low_hot
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peaking time, range A, untrimmed | at least 128, at most 192 | 138.73 | ns | ff_low_hot | 138.73 | 138.73 | met on the schematic |
-| peaking time, range B, untrimmed | at least 240, at most 360 | 254.2 | ns | ff_low_hot | 254.2 | 254.2 | met on the schematic |
-| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.7945 | % | ff_low_hot | 0.7945 | 0.7945 | met on the schematic |
-| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 1.0247 | % | ff_low_hot | 1.0247 | 1.0247 | met on the schematic |
-| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 2.5199 | % | ff_low_hot | 2.5199 | 2.5199 | missed on the schematic |
-| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 6.0497 | % | ff_low_hot | 6.0497 | 6.0497 | missed on the schematic |
-| sensitivity, range A, untrimmed | at least 9, at most 11 | 9.9263 | mV/fC | ff_low_hot | 9.9263 | 9.9263 | met on the schematic (stretch) |
-| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 1.8556 | mV/fC | ff_low_hot | 1.8556 | 1.8556 | met on the schematic (stretch) |
-| CSA loop phase margin, both ranges | at least 55 | 63.243 | deg | ff_low_hot cdet=0 range=1 | 63.243 | 95.847 | met on the schematic |
-| first shaper, least of its differential and common-mode loops | at least 45 | 59.002 | deg | ff_low_hot | 59.002 | 59.002 | met on the schematic |
+| peaking time, range A, untrimmed | at least 128, at most 192 | 142.67 | ns | ff_low_hot | 142.67 | 142.67 | met on the schematic |
+| peaking time, range B, untrimmed | at least 240, at most 360 | 256.46 | ns | ff_low_hot | 256.46 | 256.46 | met on the schematic |
+| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.84359 | % | ff_low_hot | 0.84359 | 0.84359 | met on the schematic |
+| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 1.0585 | % | ff_low_hot | 1.0585 | 1.0585 | met on the schematic |
+| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 2.1063 | % | ff_low_hot | 2.1063 | 2.1063 | missed on the schematic |
+| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 6.4157 | % | ff_low_hot | 6.4157 | 6.4157 | missed on the schematic |
+| sensitivity, range A, untrimmed | at least 9, at most 11 | 9.7904 | mV/fC | ff_low_hot | 9.7904 | 9.7904 | met on the schematic (stretch) |
+| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 1.834 | mV/fC | ff_low_hot | 1.834 | 1.834 | met on the schematic (stretch) |
+| CSA loop phase margin, both ranges | at least 55 | 66.831 | deg | ff_low_hot cdet=0 range=1 | 66.831 | 97.559 | met on the schematic |
+| first shaper, least of its differential and common-mode loops | at least 45 | 59.021 | deg | ff_low_hot | 59.021 | 59.021 | met on the schematic |
 | biquad, least of its differential and common-mode loops | at least 45 | 106.02 | deg | ff_low_hot | 106.02 | 106.02 | met on the schematic |
 | ADC driver with its SAR load, least of its loops | at least 45 | 51.86 | deg | ff_low_hot | 51.86 | 51.86 | met on the schematic |
 | bias leaves the zero-current state after a supply ramp | at least 1 | 1 |  | ff_low_hot | 1 | 1 | met on the schematic |
-| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 15.122 | % | ff_low_hot | 15.122 | 15.122 | missed on the schematic |
-| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 51.315 | mV | ff_low_hot pol=1 | 51.315 | 52.617 | met on the schematic |
+| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 16.294 | % | ff_low_hot | 16.294 | 16.294 | missed on the schematic |
+| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 51.171 | mV | ff_low_hot pol=1 | 51.171 | 55.793 | met on the schematic |
+| pulse_a bench, first transient point against its operating point | at most 1 | 0.00047362 | mV | ff_low_hot | 0.00047362 | 0.00047362 | met on the schematic |
+| pulse_b bench, first transient point against its operating point | at most 1 | 0.0004923 | mV | ff_low_hot | 0.0004923 | 0.0004923 | met on the schematic |
+| linearity_a bench, first transient point against its operating point | at most 1 | 0.00047362 | mV | ff_low_hot | 0.00047362 | 0.00047362 | met on the schematic |
+| linearity_b bench, first transient point against its operating point | at most 1 | 0.0004923 | mV | ff_low_hot | 0.0004923 | 0.0004923 | met on the schematic |
+| pileup bench, first transient point against its operating point | at most 1 | 0.0004923 | mV | ff_low_hot | 0.0004923 | 0.0004923 | met on the schematic |
 
 ## ss_bcs_cold
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peaking time, range A, untrimmed | at least 128, at most 192 | 133.75 | ns | ss_bcs_cold | 133.75 | 133.75 | met on the schematic |
-| peaking time, range B, untrimmed | at least 240, at most 360 | 245.12 | ns | ss_bcs_cold | 245.12 | 245.12 | met on the schematic |
-| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.79416 | % | ss_bcs_cold | 0.79416 | 0.79416 | met on the schematic |
-| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 0.88794 | % | ss_bcs_cold | 0.88794 | 0.88794 | met on the schematic |
-| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 1.169 | % | ss_bcs_cold | 1.169 | 1.169 | missed on the schematic |
-| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 0.072109 | % | ss_bcs_cold | 0.072109 | 0.072109 | met on the schematic |
-| sensitivity, range A, untrimmed | at least 9, at most 11 | 10.608 | mV/fC | ss_bcs_cold | 10.608 | 10.608 | met on the schematic (stretch) |
-| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 2.1328 | mV/fC | ss_bcs_cold | 2.1328 | 2.1328 | met on the schematic (stretch) |
-| CSA loop phase margin, both ranges | at least 55 | 58.518 | deg | ss_bcs_cold cdet=0 range=1 | 58.518 | 92.049 | met on the schematic |
-| first shaper, least of its differential and common-mode loops | at least 45 | 59.632 | deg | ss_bcs_cold | 59.632 | 59.632 | met on the schematic |
+| peaking time, range A, untrimmed | at least 128, at most 192 | 137.15 | ns | ss_bcs_cold | 137.15 | 137.15 | met on the schematic |
+| peaking time, range B, untrimmed | at least 240, at most 360 | 246.88 | ns | ss_bcs_cold | 246.88 | 246.88 | met on the schematic |
+| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.8285 | % | ss_bcs_cold | 0.8285 | 0.8285 | met on the schematic |
+| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 0.89601 | % | ss_bcs_cold | 0.89601 | 0.89601 | met on the schematic |
+| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 0.92463 | % | ss_bcs_cold | 0.92463 | 0.92463 | met on the schematic |
+| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 0.070025 | % | ss_bcs_cold | 0.070025 | 0.070025 | met on the schematic |
+| sensitivity, range A, untrimmed | at least 9, at most 11 | 10.487 | mV/fC | ss_bcs_cold | 10.487 | 10.487 | met on the schematic (stretch) |
+| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 2.1327 | mV/fC | ss_bcs_cold | 2.1327 | 2.1327 | met on the schematic (stretch) |
+| CSA loop phase margin, both ranges | at least 55 | 61.33 | deg | ss_bcs_cold cdet=0 range=1 | 61.33 | 91.922 | met on the schematic |
+| first shaper, least of its differential and common-mode loops | at least 45 | 59.641 | deg | ss_bcs_cold | 59.641 | 59.641 | met on the schematic |
 | biquad, least of its differential and common-mode loops | at least 45 | 103.07 | deg | ss_bcs_cold | 103.07 | 103.07 | met on the schematic |
 | ADC driver with its SAR load, least of its loops | at least 45 | 49.504 | deg | ss_bcs_cold | 49.504 | 49.504 | met on the schematic |
 | bias leaves the zero-current state after a supply ramp | at least 1 | 1 |  | ss_bcs_cold | 1 | 1 | met on the schematic |
-| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 1.0818 | % | ss_bcs_cold | 1.0818 | 1.0818 | missed on the schematic |
-| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 49.645 | mV | ss_bcs_cold pol=1 | 49.645 | 51.319 | missed on the schematic |
+| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 1.0943 | % | ss_bcs_cold | 1.0943 | 1.0943 | missed on the schematic |
+| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 48.77 | mV | ss_bcs_cold pol=1 | 48.77 | 55.861 | missed on the schematic |
+| pulse_a bench, first transient point against its operating point | at most 1 | 0.00042191 | mV | ss_bcs_cold | 0.00042191 | 0.00042191 | met on the schematic |
+| pulse_b bench, first transient point against its operating point | at most 1 | 0.00045977 | mV | ss_bcs_cold | 0.00045977 | 0.00045977 | met on the schematic |
+| linearity_a bench, first transient point against its operating point | at most 1 | 0.00042191 | mV | ss_bcs_cold | 0.00042191 | 0.00042191 | met on the schematic |
+| linearity_b bench, first transient point against its operating point | at most 1 | 0.00045977 | mV | ss_bcs_cold | 0.00045977 | 0.00045977 | met on the schematic |
+| pileup bench, first transient point against its operating point | at most 1 | 0.00045977 | mV | ss_bcs_cold | 0.00045977 | 0.00045977 | met on the schematic |
 
 ## ff_wcs_hot
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| peaking time, range A, untrimmed | at least 128, at most 192 | 183.38 | ns | ff_wcs_hot | 183.38 | 183.38 | met on the schematic |
-| peaking time, range B, untrimmed | at least 240, at most 360 | 348.2 | ns | ff_wcs_hot | 348.2 | 348.2 | met on the schematic |
-| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.59658 | % | ff_wcs_hot | 0.59658 | 0.59658 | met on the schematic |
-| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 0.6217 | % | ff_wcs_hot | 0.6217 | 0.6217 | met on the schematic |
-| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 0.19665 | % | ff_wcs_hot | 0.19665 | 0.19665 | met on the schematic |
-| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 0.018955 | % | ff_wcs_hot | 0.018955 | 0.018955 | met on the schematic |
-| sensitivity, range A, untrimmed | at least 9, at most 11 | 9.3148 | mV/fC | ff_wcs_hot | 9.3148 | 9.3148 | met on the schematic (stretch) |
-| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 1.8244 | mV/fC | ff_wcs_hot | 1.8244 | 1.8244 | met on the schematic (stretch) |
-| CSA loop phase margin, both ranges | at least 55 | 61.084 | deg | ff_wcs_hot cdet=0 range=1 | 61.084 | 94.318 | met on the schematic |
-| first shaper, least of its differential and common-mode loops | at least 45 | 64.683 | deg | ff_wcs_hot | 64.683 | 64.683 | met on the schematic |
+| peaking time, range A, untrimmed | at least 128, at most 192 | 187.95 | ns | ff_wcs_hot | 187.95 | 187.95 | met on the schematic |
+| peaking time, range B, untrimmed | at least 240, at most 360 | 350.15 | ns | ff_wcs_hot | 350.15 | 350.15 | met on the schematic |
+| undershoot after a full-scale pulse, range A, share of peak | at most 2 | 0.60703 | % | ff_wcs_hot | 0.60703 | 0.60703 | met on the schematic |
+| undershoot after a full-scale pulse, range B, share of peak | at most 2 | 0.62411 | % | ff_wcs_hot | 0.62411 | 0.62411 | met on the schematic |
+| nonlinearity to 100 fC, ten charge points, share of full scale | at most 1 | 0.14862 | % | ff_wcs_hot | 0.14862 | 0.14862 | met on the schematic |
+| nonlinearity to 500 fC, ten charge points, share of full scale | at most 1 | 0.021975 | % | ff_wcs_hot | 0.021975 | 0.021975 | met on the schematic |
+| sensitivity, range A, untrimmed | at least 9, at most 11 | 9.212 | mV/fC | ff_wcs_hot | 9.212 | 9.212 | met on the schematic (stretch) |
+| sensitivity, range B, untrimmed | at least 1.8, at most 2.2 | 1.8241 | mV/fC | ff_wcs_hot | 1.8241 | 1.8241 | met on the schematic (stretch) |
+| CSA loop phase margin, both ranges | at least 55 | 63.182 | deg | ff_wcs_hot cdet=0 range=1 | 63.182 | 94.006 | met on the schematic |
+| first shaper, least of its differential and common-mode loops | at least 45 | 64.685 | deg | ff_wcs_hot | 64.685 | 64.685 | met on the schematic |
 | biquad, least of its differential and common-mode loops | at least 45 | 111.72 | deg | ff_wcs_hot | 111.72 | 111.72 | met on the schematic |
 | ADC driver with its SAR load, least of its loops | at least 45 | 58.528 | deg | ff_wcs_hot | 58.528 | 58.528 | met on the schematic |
 | bias leaves the zero-current state after a supply ramp | at least 1 | 1 |  | ff_wcs_hot | 1 | 1 | met on the schematic |
-| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 2.3359 | % | ff_wcs_hot | 2.3359 | 2.3359 | missed on the schematic |
-| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 56.373 | mV | ff_wcs_hot pol=0 | 56.373 | 83.896 | met on the schematic |
+| second of two full-scale hits 2 us apart, range B, error of its peak | at most 1 | 2.6817 | % | ff_wcs_hot | 2.6817 | 2.6817 | missed on the schematic |
+| least drain-source voltage above saturation over the CSA core devices, idle | at least 50 | 56.277 | mV | ff_wcs_hot pol=0 | 56.277 | 86.281 | met on the schematic |
+| pulse_a bench, first transient point against its operating point | at most 1 | 0.00045818 | mV | ff_wcs_hot | 0.00045818 | 0.00045818 | met on the schematic |
+| pulse_b bench, first transient point against its operating point | at most 1 | 0.00035135 | mV | ff_wcs_hot | 0.00035135 | 0.00035135 | met on the schematic |
+| linearity_a bench, first transient point against its operating point | at most 1 | 0.00045818 | mV | ff_wcs_hot | 0.00045818 | 0.00045818 | met on the schematic |
+| linearity_b bench, first transient point against its operating point | at most 1 | 0.00035135 | mV | ff_wcs_hot | 0.00035135 | 0.00035135 | met on the schematic |
+| pileup bench, first transient point against its operating point | at most 1 | 0.00035135 | mV | ff_wcs_hot | 0.00035135 | 0.00035135 | met on the schematic |

@@ -1,7 +1,7 @@
 # ENC against detector capacitance
 
 Written by tools/enc_sweep.py from `make enc-sweep` at the tt corner (schematic blocks with the CSA
-core extracted), commit d438395. Each point is the enc_a or enc_b testbench with its
+core extracted), commit 649d2d8. Each point is the enc_a or enc_b testbench with its
 detector capacitance changed and everything else as in the sign-off, a .noise estimate.
 The specification's points are 18.5 pF in range A and 40 pF in range B.
 
@@ -9,20 +9,20 @@ Range A, ENC in e rms:
 
 | detector (pF) | 27 C | 85 C |
 |---|---|---|
-| 2 | 379 | 420 |
-| 5 | 442 | 490 |
-| 10 | 576 | 637 |
-| 18.5 | 837 | 923 |
-| 30 | 1205 | 1325 |
-| 40 | 1522 | 1673 |
+| 2 | 443 | 488 |
+| 5 | 502 | 554 |
+| 10 | 629 | 693 |
+| 18.5 | 878 | 966 |
+| 30 | 1233 | 1356 |
+| 40 | 1542 | 1695 |
 
 Range B, ENC in e rms:
 
 | detector (pF) | 27 C | 85 C |
 |---|---|---|
-| 5 | 823 | 935 |
-| 10 | 873 | 990 |
-| 20 | 1017 | 1148 |
-| 30 | 1199 | 1350 |
-| 40 | 1402 | 1574 |
-| 50 | 1617 | 1812 |
+| 5 | 848 | 962 |
+| 10 | 899 | 1019 |
+| 20 | 1045 | 1180 |
+| 30 | 1228 | 1382 |
+| 40 | 1431 | 1607 |
+| 50 | 1645 | 1844 |

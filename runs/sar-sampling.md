@@ -1,6 +1,6 @@
 # SAR sampling record
 
-Written by tools/sar_sampling.py from `make sar-sampling` (benches/sar_sampling.sp, schematic blocks with the CSA core extracted), commit 281e259.
+Written by tools/sar_sampling.py from `make sar-sampling` (benches/sar_sampling.sp, schematic blocks with the CSA core extracted), commit 649d2d8.
 
 The SAR switches open and close at 10 MS/s (30 ns track, 70 ns conversion) with one opening on the
 held-on pulse peak of a full-scale pulse (mode A, -100 fC at 18.5 pF; mode B, +500 fC at 40 pF).
@@ -14,9 +14,9 @@ This is a record and no row of the sign-off.
 
 | corner | mode | samples | error at peak (mV) | worst sample error (mV) | worst (LSB) | driver part (mV) | switch part (mV) | kickback (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | A | 6 | 4.10 | -10.75 | 9.17 | -7.31 | 6.22 | 28.4 |
-| tt | B | 6 | -6.69 | 10.48 | 8.95 | 7.17 | 3.61 | -27.9 |
-| slow_cold | A | 6 | -7.07 | 13.08 | 11.16 | -7.28 | 12.28 | 25.3 |
-| slow_cold | B | 6 | -3.36 | 40.48 | 34.54 | 8.49 | 38.38 | -25.5 |
-| fast_hot | A | 6 | 6.33 | -10.08 | 8.60 | -5.42 | -4.66 | 32.5 |
-| fast_hot | B | 6 | -4.71 | 7.50 | 6.40 | 4.07 | 3.44 | -29.7 |
+| tt | A | 6 | 3.11 | -10.16 | 8.67 | -7.19 | 6.09 | 28.4 |
+| tt | B | 6 | -6.63 | 10.36 | 8.84 | 7.20 | 3.78 | -28.0 |
+| slow_cold | A | 6 | -8.52 | 14.88 | 12.70 | -7.17 | 14.02 | 25.3 |
+| slow_cold | B | 6 | -3.20 | 41.09 | 35.07 | 8.48 | 38.86 | -25.5 |
+| fast_hot | A | 6 | 5.68 | -9.35 | 7.97 | -5.27 | -4.08 | 32.5 |
+| fast_hot | B | 6 | -4.71 | 7.44 | 6.35 | 4.10 | 3.34 | -30.0 |
