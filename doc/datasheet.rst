@@ -87,7 +87,7 @@ corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives),
 fast_hot (ff, 1.32 V, 85 C, bcs passives) and fast_hot_low (ff, 1.14 V, 85 C,
 bcs passives), and the ENC rows also run each corner at 85 C. Mismatch rows
 use 20 fixed-seed samples at tt. Every figure comes from the run ``signoff run
-signoff/channel.toml`` on commit @RUN@ (runs/channel-signoff.md), and the CSA
+signoff/channel.toml`` on commit 1ee0629 (runs/channel-signoff.md), and the CSA
 loop margin also from ``signoff run signoff/csa_core.toml`` on the same commit
 (runs/csa_core-signoff.md). In the Source column, extracted CSA means the CSA
 core from its extracted layout and every other block from its schematic,
@@ -251,7 +251,7 @@ poles from ac runs up to each block's output, the CSA clip levels from a dc
 sweep of its swing and the noise densities from a .noise run of the CSA
 output. The model then runs a full-scale hit, and its peak is compared with
 the transistors' full-scale pulse. The table gives the figures of the run
-``signoff run signoff/channel.toml`` on commit @RUN@.
+``signoff run signoff/channel.toml`` on commit 1ee0629.
 
 ============ ====== ============ ============ =========== =========== ==========
 Corner       Range  Peak,        Peak, model  Peaking,    Peaking,    Peak error
@@ -412,7 +412,7 @@ channel    top cell: the blocks and the mode inverters
 
 The supply current at tt is 3.26 mA in range A with negative charge
 (3.910 mW), of which 0.842 mA goes to shaper1, the biquad and the driver
-together (sign-off run on commit @RUN@).
+together (sign-off run on commit 1ee0629).
 
 9 Layout
 ========
@@ -439,7 +439,9 @@ at every corner after three attempts. The two planted circuit faults cannot
 be shown by the sign-off: the driver's tail fault because the model's row
 already fails at fast_hot_low, and the polarity decode fault because the
 circuit it makes has no operating point, which the function bench's guard
-stops as an error. The extraction leaves out the kit's gate-to-contact
+stops as an error. A third circuit fault, the switch of the negative-charge
+reference tap gated from pn in place of pp, fails the typical function row
+(1 mode of 2 at tt). The extraction leaves out the kit's gate-to-contact
 coupling, which is a tool row with the bound of section 4.1 standing in. The
 crossing misses of section 7 are listed. The first-shaper and biquad outputs
 reach 0.30 V to 0.36 V a side at the range-B full scale against the plan's

@@ -558,4 +558,5 @@ another run is named.
        (27 uA each), the unused reference tap and the pcas replica. The
        tail and the later stages (0.842 mA) keep their currents, and this
        split is the budget of the work that follows.
-     - power row at four combinations; later_stage_current
+     - power row at four combinations; later_stage_current; the planted
+       fault on the tap switch's gate, caught by function_typical

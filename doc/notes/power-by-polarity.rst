@@ -103,3 +103,9 @@ shaper1, biquad and driver loops, window, function, start-up, later-stage
 current) stayed met. The largest of those changes were the range-A
 undershoot at tt (0.671 % to 0.680 %), the CSA phase margin at 40 pF (up to
 1.1 deg lower) and the nonlinearity (within 0.005 points in either range).
+
+The tap switches are guarded by a planted fault
+(tests/faults/tap_switch_gate.patch) that gates the negative-charge tap
+switch xmgn from pn in place of pp. The tap then carries no current for
+negative charge, and ``signoff sim`` of the function bench at tt on a patched
+copy of commit 1ee0629 gave 1 mode of 2, which fails function_typical.

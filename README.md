@@ -98,7 +98,7 @@ locked corners tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives),
 fast_hot (ff, 1.32 V, 85 C, bcs passives) and fast_hot_low (ff, 1.14 V, 85 C,
 bcs passives). Binding rows are judged with the CSA core extracted from its
 layout and every other block from its schematic. Every figure comes from the
-run `signoff run signoff/channel.toml` on commit @RUN@, whose table is kept in
+run `signoff run signoff/channel.toml` on commit 1ee0629, whose table is kept in
 `runs/channel-signoff.md`, and the CSA loop margin also from `signoff run
 signoff/csa_core.toml` on the same commit (`runs/csa_core-signoff.md`). ENC is
 a .noise estimate. Beside each ENC figure is its bound with the kit's
@@ -160,8 +160,11 @@ planted circuit faults, the driver's tail of 9 units in place of 18 cannot be
 shown while the model's agreement already fails at fast_hot_low, and the
 polarity decode fault leaves the circuit with no operating point, which the
 function bench's guard now stops as an error that the sign-off does not count
-as a catch, so both stand in `signoff/pending`. The layout fault is caught by
-LVS. The design review is kept in `doc/design_review.rst`, and each design
+as a catch, so both stand in `signoff/pending`. A third circuit fault, the
+switch of the negative-charge reference tap gated from pn in place of pp,
+comes with the tap switch of the power cut and fails the typical function row
+(1 mode of 2 in `signoff sim` of the function bench at tt on a patched copy).
+The layout fault is caught by LVS. The design review is kept in `doc/design_review.rst`, and each design
 failure met has a note in `doc/notes/`.
 
 ![Pulses of the four mode combinations at tt, CSA core extracted](doc/plots/pulses_tt.png)
