@@ -16,7 +16,6 @@ same corner and temperature (its values.csv).
 """
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -29,6 +28,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_figures  # noqa: E402
 import enc  # noqa: E402
+import signoff_values  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CR_RC4_PEAK = 4.0 ** 4 * math.exp(-4.0) / 24.0
@@ -154,17 +154,16 @@ def group_densities(names, values):
 
 def read_peaking(path):
     """Peaking times in s by (range, corner, temperature) from a values.csv."""
-    times = {}
     try:
-        with open(path, newline="", encoding="ascii") as handle:
-            for row in csv.DictReader(handle):
-                match = re.fullmatch(r"(\w+) temp=(-?\d+(?:\.\d*)?)", row["where"])
-                if row["row"] not in ("peaking_a", "peaking_b") or not match:
-                    continue
-                key = (row["row"][-1].upper(), match.group(1), round(float(match.group(2))))
-                times[key] = float(row["value"]) * 1e-9
-    except (OSError, KeyError, ValueError) as error:
-        raise enc.MeasureError(f"peaking times {path}: {error}") from None
+        values = signoff_values.read_values(path)
+    except signoff_values.ValuesError as error:
+        raise enc.MeasureError(f"peaking times {error}") from None
+    times = {}
+    for (row, where), (value, unit) in values.items():
+        match = re.fullmatch(r"(\w+) temp=(-?\d+(?:\.\d*)?)", where)
+        if row not in ("peaking_a", "peaking_b") or not match:
+            continue
+        times[(row[-1].upper(), match.group(1), round(float(match.group(2))))] = value * 1e-9
     missing = [f"{name} {corner} {temp} C" for name, *_ in RANGES for corner, *_ in CORNERS
                for temp in TEMPS if (name, corner, temp) not in times]
     if missing:

@@ -9,12 +9,14 @@ run with --at cdet=...; every expected point must be there, else exit 1.
 """
 
 import argparse
-import csv
 import math
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_values  # noqa: E402
 
 WHERE = re.compile(r"^(?P<corner>\w+) cdet=(?P<cdet>[0-9.]+)p temp=(?P<temp>-?[0-9.]+)$")
 
@@ -25,24 +27,19 @@ class SweepError(Exception):
 
 def read_values(path, row):
     """{(cdet_pf, temp_c): enc_e} of one row in a values.csv."""
-    points = {}
     try:
-        with open(path, newline="", encoding="ascii") as handle:
-            records = list(csv.DictReader(handle))
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise SweepError(f"{path}: {error}")
-    for record in records:
-        if record.get("row") != row:
+        values = signoff_values.read_values(path)
+    except signoff_values.ValuesError as error:
+        raise SweepError(str(error)) from None
+    points = {}
+    for (name, where), (value, unit) in values.items():
+        if name != row:
             continue
-        match = WHERE.match(record.get("where", ""))
+        match = WHERE.match(where)
         if not match:
-            raise SweepError(f"{path}: unparsed point '{record.get('where')}'")
-        try:
-            value = float(record["value"])
-        except (KeyError, TypeError, ValueError):
-            value = math.nan
+            raise SweepError(f"{path}: unparsed point '{where}'")
         if not math.isfinite(value):
-            raise SweepError(f"{path}: no value at '{record.get('where')}'")
+            raise SweepError(f"{path}: no value at '{where}'")
         points[(float(match["cdet"]), float(match["temp"]))] = value
     if not points:
         raise SweepError(f"{path}: no points of row {row}")

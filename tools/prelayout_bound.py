@@ -12,11 +12,13 @@ carries the intended pre_layout, and writes the table.
 """
 
 import argparse
-import csv
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_values  # noqa: E402
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 ROWS = (
@@ -94,14 +96,10 @@ def check_runs(folder, setting):
 
 def read_values(path):
     """Figures by (row, where) from a values.csv."""
-    values = {}
     try:
-        with open(path, newline="", encoding="ascii") as handle:
-            for row in csv.DictReader(handle):
-                values[(row["row"], row["where"])] = float(row["value"])
-    except (OSError, KeyError, ValueError) as error:
-        raise BoundError(f"{path}: {error}") from None
-    return values
+        return {key: value for key, (value, unit) in signoff_values.read_values(path).items()}
+    except signoff_values.ValuesError as error:
+        raise BoundError(str(error)) from None
 
 
 def pair_up(layout, bound):

@@ -18,7 +18,6 @@ stderr and the exit status is 1.
 """
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -26,6 +25,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_values  # noqa: E402
 from channel_figures import WINDOW_CHARGE_FC  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,30 +63,21 @@ class RunError(Exception):
 def read_values(path):
     """Rows of spec/values.csv as {(row, where): (value, unit)}."""
     try:
-        with open(path, newline="", encoding="utf-8") as stream:
-            lines = list(csv.reader(stream))
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise RunError(f"{path}: {error}")
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise RunError(f"{path}: not a values.csv of signoff (its header is {lines[0] if lines else 'missing'})")
-    values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != 5:
-            raise RunError(f"{path}, line {number}: {len(line)} fields, expected 5")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise RunError(f"{path}, line {number}: {line[2]!r} is not a number")
-        values[(line[0], line[1])] = (value, line[3])
-    return values
+        return signoff_values.read_values(path)
+    except signoff_values.ValuesError as error:
+        raise RunError(str(error)) from None
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunError(f"{path}: {error}") from None
 
 
 def read_figures(path):
     """Figures that a post script printed as `name = number` lines."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise RunError(f"{path}: {error}")
+    text = read_text(path)
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
         match = FIGURE.match(line)
@@ -104,10 +95,7 @@ def read_figures(path):
 
 def cell_sources(path):
     """Where each cell of a run's cells.spice came from: extracted or schematic."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise RunError(f"{path}: {error}")
+    text = read_text(path)
     sources = {}
     for cell in CELLS:
         if re.search(rf"(?im)^\*\s*{cell}\s*,\s*{EXTRACTED}\s*$", text):
