@@ -22,3 +22,12 @@ core and of the CSA replicas. The case stays listed as open.
 With the core drawn and extracted, the crossing run (runs/crossings.md) gives
 2.52 % (A) and 6.05 % (B) at ff, 1.14 V, 85 C, 1.37 % (A) at ss, wcs, 1.14 V,
 85 C and 1.17 % (A) at ss, bcs, -20 C. The locked corners are met.
+
+The corner ff, 1.14 V, 85 C with bcs passives is now locked as fast_hot_low.
+The sign-off run on commit 1ee0629 gives 2.11 % (A) and 6.42 % (B) there, with
+the merged extraction of one finger's width with m and the power cut, and the
+model's peak error reaches 17.0 %, because the transistors' full-scale pulse
+is compressed while the model is linear up to the CSA's clip levels. The
+crossing run on commit 649d2d8 gives 1.16 % (A) and a saturation margin of
+38.4 mV at ss, wcs, 1.14 V, 85 C. All three rows stay listed in
+signoff/pending until the bias lines make the drops track.
