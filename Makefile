@@ -127,12 +127,15 @@ pileup: $(VENV)/.installed
 	$(PYTHON) tools/model_sweeps.py pileup --params $(PARAMS_B) \
 	    --workdir build/model/sweeps --out runs/pileup.md --png doc/plots/model_pileup.png
 
-# Supply rejection and its split by block at three corners, recorded in runs/
-# The supply row is missed while it stands in signoff/pending, which is no
-# failure here. A missing figure fails supply_record.py.
-supply: $(VENV)/.installed
-	-signoff sim signoff/channel.toml supply supply_paths --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/supply
-	$(PYTHON) tools/supply_record.py build/supply --out runs/supply.md
+# Supply rejection and its split by block at the four locked corners, recorded
+# in runs/. The supply row is missed while it stands in signoff/pending, which
+# is no failure here. A missing figure or corner fails supply_record.py.
+SUPPLY_JOBS ?= 3
+
+supply: $(VENV)/.installed extract
+	-signoff sim signoff/channel.toml supply supply_paths --corner $(LOCKED_CORNERS) --samples 0 -j $(SUPPLY_JOBS) \
+	    --out build/supply
+	$(PYTHON) tools/supply_record.py build/supply --corners $(LOCKED_CORNERS) --out runs/supply.md
 
 clean:
 	rm -rf build

@@ -5,10 +5,11 @@ supply_paths -- share of each block in the supply to output gain
 * The channel is built from its blocks as in ip/channel.spice, with each vdd
 * pin on a source of its own. All sources carry the same dc. csa_core and
 * csa_bias share one source, because the bias line filters hold the PMOS gates
-* of the core to vdd, and apart each one shows about 6 V/V that cancels. Each one in turn
-* carries ac 1 while the others are quiet, so the shares add up, as complex
-* numbers, to the total, which is also printed with every source at ac 1 and
-* must match the supply bench.
+* of the core to vdd, and apart each one shows about 6 V/V that cancels. Each
+* one in turn carries ac 1 while the others are quiet, so the shares add up, as
+* complex numbers, to the total, which is also printed with every source at
+* ac 1 and must match the supply bench. The total is printed once more with
+* the driver's source quiet.
 .param cdet=18.5p range=0 pol=0 charge=0 tinj=200n
 
 .include ip/csa.spice
@@ -109,6 +110,14 @@ repeat 2
   let at_1m = gain[3]
   echo total_{$mode}_1k = $&at_1k
   echo total_{$mode}_1m = $&at_1m
+
+  alter vdriver acmag = 0
+  ac dec 1 1k 1meg
+  let gain = mag(v(outp) - v(outn))
+  let at_1k = gain[0]
+  let at_1m = gain[3]
+  echo without_driver_{$mode}_1k = $&at_1k
+  echo without_driver_{$mode}_1m = $&at_1m
 
   alterparam cdet = 40p
   alterparam range = 1

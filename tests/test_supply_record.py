@@ -50,6 +50,14 @@ def test_a_missing_or_garbled_figure_fails(tmp_path):
         supply_record.read_figures(path, supply_record.SUPPLY_FIGURES)
 
 
+def test_a_split_without_its_driverless_total_fails(tmp_path):
+    figures = split()
+    del figures["without_driver_b_1m"]
+    path = write_log(tmp_path / "split.log", figures)
+    with pytest.raises(supply_record.RecordError):
+        supply_record.read_figures(path, supply_record.path_names())
+
+
 def test_split_total_must_match_the_supply_bench():
     supply_record.check_totals(SUPPLY, split(1.01), "tt")
     with pytest.raises(supply_record.RecordError):
@@ -76,3 +84,41 @@ def test_record_marks_the_row(tmp_path, monkeypatch):
                                 {"tt": split(), "fast_hot": split()}, "make supply")
     assert "| tt | 0.430 | 0.870 | 0.380 | 0.610 | 0.870 | missed |" in text
     assert "| fast_hot | 0.020 | 0.050 | 0.030 | 0.090 | 0.090 | met |" in text
+    assert "| total without the driver | 0.010 | 0.010 | 0.010 | 0.010 |" in text
+
+
+def test_every_locked_corner_is_asked_for():
+    supply_record.check_corners(list(supply_record.LOCKED_CORNERS))
+    supply_record.check_corners(["fast_hot_low", "tt", "fast_hot", "slow_cold"])
+    with pytest.raises(supply_record.RecordError):
+        supply_record.check_corners(["tt", "slow_cold", "fast_hot"])
+    with pytest.raises(supply_record.RecordError):
+        supply_record.check_corners(["tt", "slow_cold", "fast_hot", "fast_hot_low", "tt"])
+
+
+def write_run(folder, corners, skip=None):
+    for corner in corners:
+        if corner != skip:
+            write_log(folder / "spec" / "supply" / corner / "run.log", SUPPLY)
+        write_log(folder / "spec" / "supply_paths" / corner / "run.log", split())
+
+
+def test_main_records_the_four_locked_corners(tmp_path, monkeypatch):
+    monkeypatch.setattr(supply_record, "commit", lambda: "abc1234")
+    write_run(tmp_path, supply_record.LOCKED_CORNERS)
+    out = tmp_path / "supply.md"
+    assert supply_record.main([str(tmp_path), "--out", str(out)]) == 0
+    text = out.read_text()
+    for corner in supply_record.LOCKED_CORNERS:
+        assert f"| {corner} | 0.430 | 0.870 | 0.380 | 0.610 | 0.870 | missed |" in text
+        assert f"## {corner}\n" in text
+
+
+def test_main_fails_on_a_missing_corner(tmp_path):
+    write_run(tmp_path, supply_record.LOCKED_CORNERS, skip="fast_hot_low")
+    out = tmp_path / "supply.md"
+    assert supply_record.main([str(tmp_path), "--out", str(out)]) == 1
+    assert not out.exists()
+    write_run(tmp_path, supply_record.LOCKED_CORNERS)
+    assert supply_record.main([str(tmp_path), "--corners", "tt,slow_cold,fast_hot", "--out", str(out)]) == 1
+    assert not out.exists()

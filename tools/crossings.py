@@ -30,7 +30,7 @@ CROSSINGS = (
 
 # Shortest bench of each block, then the channel rows that the crossings test
 BENCHES = ("startup", "loop_csa", "csa_margin", "loop_shaper1", "loop_biquad", "loop_driver",
-           "pulse_a", "pulse_b", "linearity_a", "linearity_b", "pileup")
+           "pulse_a", "pulse_b", "linearity_a", "linearity_b", "pileup", "window")
 
 DROPPED_KEYS = re.compile(r"^\s*(corners|reason|samples|statistic|include)\s*=")
 

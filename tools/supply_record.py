@@ -5,8 +5,8 @@
 """Record of the supply bench and of its split by block at each corner.
 
 Reads the run.log that `signoff sim` leaves in each run folder of the supply
-and supply_paths benches. Every figure must be there and finite, and the
-split's total must match the supply bench, else exit 1.
+and supply_paths benches. Every locked corner must be there, every figure
+finite, and the split's total must match the supply bench, else exit 1.
 """
 
 import argparse
@@ -18,6 +18,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
 
+LOCKED_CORNERS = ("tt", "slow_cold", "fast_hot", "fast_hot_low")
 MODES = ("a", "b")
 FREQUENCIES = ("1k", "1m")
 SUPPLY_FIGURES = tuple(f"supply_{mode}_{frequency}" for mode in MODES for frequency in FREQUENCIES) \
@@ -73,9 +74,19 @@ def read_figures(path, names):
     return figures
 
 
+def check_corners(corners):
+    """The record holds every locked corner, each once."""
+    missing = [corner for corner in LOCKED_CORNERS if corner not in corners]
+    if missing:
+        raise RecordError(f"no {', '.join(missing)} in the corners; the record needs every locked corner")
+    if len(set(corners)) != len(corners):
+        raise RecordError(f"a corner is named twice in {','.join(corners)}")
+
+
 def path_names():
     names = [f"{block}_{mode}_{frequency}" for block, _ in BLOCKS for mode in MODES for frequency in FREQUENCIES]
-    return names + [f"total_{mode}_{frequency}" for mode in MODES for frequency in FREQUENCIES]
+    return names + [f"{total}_{mode}_{frequency}" for total in ("total", "without_driver")
+                    for mode in MODES for frequency in FREQUENCIES]
 
 
 def check_totals(supply, paths, corner):
@@ -133,7 +144,8 @@ def record(corners, supply, paths, made_by):
         "The split puts the vdd pin of each block on a source of its own, and each source in turn carries "
         "the ac while the others are quiet. The shares are magnitudes of complex terms, so they do not add "
         "up to the total, which is the gain with every source on and matches the supply bench within "
-        f"{TOTAL_TOLERANCE * 100:g} %.",
+        f"{TOTAL_TOLERANCE * 100:g} %. The total without the driver is the gain with every source on "
+        "but the driver's.",
     ]
     for corner in corners:
         figures = paths[corner]
@@ -144,6 +156,8 @@ def record(corners, supply, paths, made_by):
                                                       for m in MODES for f in FREQUENCIES) + " |")
         lines.append("| total | " + " | ".join(f"{figures[f'total_{m}_{f}']:.3f}"
                                               for m in MODES for f in FREQUENCIES) + " |")
+        lines.append("| total without the driver | " + " | ".join(f"{figures[f'without_driver_{m}_{f}']:.3f}"
+                                                                 for m in MODES for f in FREQUENCIES) + " |")
         largest = [largest_share(figures, m, f) for m in MODES for f in FREQUENCIES]
         lines.append("| largest | " + " | ".join(block for block, _ in largest) + " |")
     return "\n".join(lines) + "\n"
@@ -152,7 +166,7 @@ def record(corners, supply, paths, made_by):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", help="the --out folder of signoff sim")
-    parser.add_argument("--corners", default="tt,slow_cold,fast_hot")
+    parser.add_argument("--corners", default=",".join(LOCKED_CORNERS))
     parser.add_argument("--made-by", default="make supply")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
@@ -161,6 +175,7 @@ def main(argv=None):
     folder = Path(arguments.folder) / "spec"
     supply, paths = {}, {}
     try:
+        check_corners(corners)
         for corner in corners:
             supply[corner] = read_figures(folder / "supply" / corner / "run.log", SUPPLY_FIGURES)
             paths[corner] = read_figures(folder / "supply_paths" / corner / "run.log", path_names())
