@@ -44,13 +44,22 @@ Cw_vcm  vcm    vss    10f                                           $ wire estim
 * ------------------------------------------------------------------------------
 * The selected tap sets the idle level of the CSA cascode node x, and the
 * replica follower takes one follower Vgs off it for vref. Neither tap is a
-* share of vdd. For negative charge x must idle above the folding-node floor
-* and rise from there. Its tap is a unit current through xrtapn and a copy of
-* the replica, so vref is the drop across xrtapn, a bias current times rppd
-* like the folding-node reference itself. x then sits one follower Vgs above
-* vref, which keeps the NMOS cascode clear of the floor at 85 C and leaves
-* the follower sink its margin at -20 C. For positive charge x idles a fixed
-* drop below vdd, under the PMOS cascode load, and falls from there.
+* share of vdd.
+*
+* For negative charge x rises from its idle level, which has two floors. vref
+* must leave the follower sink its margin, which binds at -20 C, and x must
+* clear the NMOS cascode, which binds at 85 C. Each floor has its own tap and
+* follower, and the followers share one sink, so the higher tap sets vref.
+* tapn is a unit current through xrtapn and xrtnp and a copy of the replica,
+* so vref is at least that drop. tapf copies the folding-node reference and
+* its clamp at half the current and adds the cascode's saturation voltage and
+* margin. Its string returns through xmtfr, which conducts only while tapn
+* carries current, so both taps follow xmgn.
+*
+* For positive charge x falls from its idle level, which sits under the PMOS
+* cascode's ceiling. taphi is two sections below vdd, each a copy of the load
+* cascode replica's clamped string, one for the load mirror's drop and one for
+* the cascode's saturation voltage and margin.
 * The tap of the other polarity is switched off at its current source, which
 * saves 5 uA for positive charge and 10 uA for negative charge.
 xmtn    tapns  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
@@ -61,12 +70,34 @@ xmthp   tapms  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
 xmgp    tapms  pp     tapm   vss  sg13_lv_nmos  w=4u   l=0.13u ng=2 $ off for negative charge, NMOS because tapm sits low
 xmthd   tapm   tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2
 xmtp    taphi  tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2   $ long, so the drop follows the unit current
-xrtapp  vdd    taphi  vss    rppd  w=1u  l=300u b=0                 $ 78 kohm, 0.39 V below vdd
+xrtnp   tapn   tapd   vss    rppd  w=1u  l=371u b=0                 $ 42 kohm with xrtapn, 0.21 V
+
+* Cascode floor tap for negative charge
+* tapf is switched with tapn and saves another 5 uA for positive charge.
+xmtf    tapfs  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
+xmgf    tapf   pp     tapfs  vdd  sg13_lv_pmos  w=4u   l=0.13u ng=2 $ off for positive charge
+xmdf    tapf   pp     vss    vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ holds tapf low for positive charge
+xrtf    tapf   tapfr  vss    rppd  w=1u  l=131u b=0                 $ 34 kohm, cascode saturation voltage and margin
+xrtfr   tapfr  tapfb  vss    rppd  w=1u  l=300u b=0                 $ twice xrfr at half its current
+xrtfk   tapfr  tapfk  vss    rppd  w=1u  l=976u b=0                 $ twice xrfk
+xmtfk   tapfk  tapfk  tapfb  vss  sg13_lv_nmos  w=4u   l=4u  ng=1   $ half of xmfk
+xmtfr   tapfb  tapd   vss    vss  sg13_lv_nmos  w=52.8u l=0.3u ng=8 $ eight times xmtd, so a few mV across it
+
+* Positive-charge tap sections
+xrtapp  vdd    taphm  vss    rppd  w=1u  l=180.8u b=0               $ matches xrp3
+xmtk1   tapk1  tapk1  vdd    vdd  sg13_lv_pmos  w=40u  l=0.5u ng=4  $ matches xmpk
+xrtk1   tapk1  taphm  vss    rppd  w=1u  l=35u b=0                  $ matches xrpk
+xrtapq  taphm  taphi  vss    rppd  w=1u  l=132u b=0                 $ 34 kohm, cascode saturation voltage and margin
+xmtk2   tapk2  tapk2  taphm  taphm sg13_lv_pmos w=40u  l=0.5u ng=4  $ as xmtk1, own well
+xrtk2   tapk2  taphi  vss    rppd  w=1u  l=120u b=0                 $ 31 kohm, softer than xrtk1
+
+* Tap switches and replica followers
 xmsn    tapn   pn     gate   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ tap switch, static
 xmsnp   tapn   pp     gate   vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ tap switch, static
 xmsp    taphi  pp     gate   vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ tap switch, static
 xmspp   taphi  pn     gate   vdd  sg13_lv_pmos  w=2u   l=0.13u ng=1 $ tap switch, static
 xmrep   vdd    gate   vraw   vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ CSA follower replica, 1/30
+xmrepf  vdd    tapf   vraw   vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ matches xmrep
 xmrepi  vraw   nbias  vss    vss  sg13_lv_nmos  w=40u  l=1u  ng=8   $ copy of xmn1, 5 uA
 Cw_gate gate   vss    5f                                            $ wire estimate
 

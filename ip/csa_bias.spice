@@ -13,6 +13,13 @@
 * (0.15 mA for negative and 0.165 mA for positive charge at tt). The sinks and
 * loads then make less noise, and the copies' resistors follow xrb0, so the
 * tail and pcas keep their currents.
+*
+* A bias current times rppd grows with heat while the saturation voltage it
+* has to cover grows more slowly, and the 50 mV margin on top of it not at
+* all. The drops that set the load mirror (xrp3) and the folding node (xrfr)
+* are therefore clamped by a diode and resistor in parallel. The clamp takes
+* no current at -20 C, where the full drop is needed, and an increasing share
+* as the threshold falls with the fast process and 85 C.
 xmbias  ib     ib     sb0    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
 xrb0    sb0    vss    vss    rppd  w=1u   l=66.9u b=0                  $ 17.4 kohm, 0.17 V
 xmbp    pb     ib     sb1    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
@@ -22,6 +29,8 @@ xmbc    pcas   ib     sb2    vss  sg13_lv_nmos  w=4u    l=0.5u ng=1    $ half un
 xrb2    sb2    vss    vss    rppd  w=1u   l=133.8u b=0                 $ twice xrb0
 xmpcd   pcas   pcas   sp3    vdd  sg13_lv_pmos  w=10u   l=0.5u ng=1    $ load cascode replica, 5 uA
 xrp3    vdd    sp3    vss    rppd  w=1u   l=180.8u b=0                 $ 47 kohm, 0.235 V across the load mirror
+xmpk    pk     pk     vdd    vdd  sg13_lv_pmos  w=40u   l=0.5u ng=4    $ clamp, wide for a low Vsg at ff and 85 C
+xrpk    pk     sp3    vss    rppd  w=1u   l=35u b=0                    $ 9 kohm, softens the clamp
 xmpf    nf     pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
 xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ follower sink reference
 
@@ -30,7 +39,9 @@ xmnf    nf     nf     vss    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ followe
 * gate of the m-side cascode, so foldm sits near fref without a booster.
 xmpr    ncasr  pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 10 uA
 xmcr    ncasr  ncasr  fref   vss  sg13_lv_nmos  w=40u   l=0.3u ng=4    $ current density of xmcm
-xrfr    fref   vss    vss    rppd  w=1u   l=144u b=0                   $ 37.5 kohm, sink drop plus 0.195 V
+xrfr    fref   vss    vss    rppd  w=1u   l=150u b=0                   $ 39 kohm, sink drop plus 0.2 V
+xrfk    fref   fk     vss    rppd  w=1u   l=488u b=0                   $ 127 kohm, softens the clamp
+xmfk    fk     fk     vss    vss  sg13_lv_nmos  w=4u    l=4u   ng=2    $ clamp, long for a Vgs that falls with process and heat
 
 * ------------------------------------------------------------------------------
 * Bias line filters
