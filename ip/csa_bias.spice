@@ -52,8 +52,14 @@ xmfk    fk     fk     vss    vss  sg13_lv_nmos  w=4u    l=4u   ng=2    $ clamp, 
 * therefore filtered near 30 kHz. A lower corner needs a longer resistor, and
 * the gate leakage of the capacitor and of the gates it feeds then shifts the
 * bias (12 mV on ibf at fast_hot already).
-xrpf    pb     pbf    vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
-xcpf    vdd    pbf    vdd    vdd  sg13_lv_pmos  w=240u  l=4u   ng=24   $ 11 pF, short fingers for low channel noise
+* At 1 MHz pbf follows vdd only through xcpf against the tail's gate-drain
+* capacitance, and the tail turns the shortfall into common-mode current that
+* reaches the output, so this line carries twice the capacitance. Its resistor
+* is 0.30 Mohm rather than half, because the tail's own gate leakage flows
+* through it too, and 0.25 Mohm took 2 mV of CSA saturation margin at
+* fast_hot_low.
+xrpf    pb     pbf    vss    rppd  w=0.5u l=577u b=0                   $ 0.30 Mohm, pbf's dc as with 0.5 Mohm and 11 pF
+xcpf    vdd    pbf    vdd    vdd  sg13_lv_pmos  w=480u  l=4u   ng=48   $ 22 pF, short fingers for low channel noise
 xrnf    ib     ibf    vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
 xcnf    vss    ibf    vss    vss  sg13_lv_nmos  w=200u  l=4u   ng=20   $ 9 pF
 xrcf    pcas   pcasf  vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
