@@ -18,8 +18,8 @@
 * has to cover grows more slowly, and the 50 mV margin on top of it not at
 * all. The drops that set the load mirror (xrp3) and the folding node (xrfr)
 * are therefore clamped by a diode and resistor in parallel. The clamp takes
-* no current at -20 C, where the full drop is needed, and an increasing share
-* as the threshold falls with the fast process and 85 C.
+* at most 3 % of the current at -20 C, where the full drop is needed, and up
+* to a quarter as the threshold falls with the fast process and 85 C.
 xmbias  ib     ib     sb0    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
 xrb0    sb0    vss    vss    rppd  w=1u   l=66.9u b=0                  $ 17.4 kohm, 0.17 V
 xmbp    pb     ib     sb1    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA

@@ -16,3 +16,11 @@ the replica follower's Vgs), so x idles one follower Vgs above a fixed
 current-times-rppd level. The follower's Vgs supplies the extra height at
 -20 C and gives way at 85 C. The follower sink is now 0.5 um long and in weak
 inversion, for a lower saturation voltage.
+
+The same follower Vgs is 0.1 V higher at ss than at ff, so at ss, wcs,
+1.14 V, 85 C this tap put x 149 mV above the NMOS cascode's floor and left
+the PMOS cascode 38 mV. The tap now has xrtnp across xrtapn (42 kohm in all)
+and sets only the follower sink's floor, and a second tap with its own
+replica follower sets the cascode's floor. The note on CSA swing at ff,
+1.14 V and 85 C gives the design (section 2) and the idle levels
+(section 3).
