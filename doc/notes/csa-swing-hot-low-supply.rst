@@ -171,9 +171,9 @@ undershoot_b (%), worst                         fast_hot_low    1.06     0.93
 =============================================== =============== ======== ========
 
 The pulse benches ran without their mismatch samples. peaking_a at slow_cold
-and peaking_b at fast_hot keep 2.1 ns and 3.5 ns to their limits, about 1.5
-ns and 2.2 ns less than before. The worst undershoot_a was at fast_hot (0.95
-%) before. The window bench keeps all four combinations inside the SAR
+and peaking_b at fast_hot keep 2.1 ns and 3.5 ns to their limits, about
+1.5 ns and 2.2 ns less than before. The worst undershoot_a was at fast_hot
+(0.95 %) before. The window bench keeps all four combinations inside the SAR
 window at every locked corner (29.5 mV left in range B with positive charge
 at fast_hot_low), with the copy reference within 2.99 mV. The model's
 remaining error at fast_hot_low is range A, whose transistor pulse the later
