@@ -80,7 +80,7 @@ xmdf    tapf   pp     vss    vss  sg13_lv_nmos  w=1u   l=0.13u ng=1 $ holds tapf
 xrtf    tapf   tapfr  vss    rppd  w=1u  l=131u b=0                 $ 34 kohm, cascode saturation voltage and margin
 xrtfr   tapfr  tapfb  vss    rppd  w=1u  l=300u b=0                 $ twice xrfr at half its current
 xrtfk   tapfr  tapfk  vss    rppd  w=1u  l=976u b=0                 $ twice xrfk
-xmtfk   tapfk  tapfk  tapfb  vss  sg13_lv_nmos  w=4u   l=4u  ng=1   $ half of xmfk
+xmtfk   tapfk  tapfk  tapfb  vss  sg13_lv_nmos  w=4u   l=4u  ng=1   $ width of xmfk at half its current, so it clamps a little sooner
 xmtfr   tapfb  tapd   vss    vss  sg13_lv_nmos  w=52.8u l=0.3u ng=8 $ eight times xmtd, so a few mV across it
 
 * Positive-charge tap sections

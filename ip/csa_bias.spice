@@ -41,7 +41,7 @@ xmpr    ncasr  pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 1
 xmcr    ncasr  ncasr  fref   vss  sg13_lv_nmos  w=40u   l=0.3u ng=4    $ current density of xmcm
 xrfr    fref   vss    vss    rppd  w=1u   l=150u b=0                   $ 39 kohm, sink drop plus 0.2 V
 xrfk    fref   fk     vss    rppd  w=1u   l=488u b=0                   $ 127 kohm, softens the clamp
-xmfk    fk     fk     vss    vss  sg13_lv_nmos  w=4u    l=4u   ng=2    $ clamp, long for a Vgs that falls with process and heat
+xmfk    fk     fk     vss    vss  sg13_lv_nmos  w=4u    l=4u   ng=2    $ clamp, long, so it stays off until the threshold falls
 
 * ------------------------------------------------------------------------------
 * Bias line filters
