@@ -63,8 +63,9 @@ at -20 C and are clamped where the threshold voltages fall:
 - The negative-charge reference has two taps, each with its own replica
   follower into one shared sink, so the higher one sets vref. tapn keeps
   vref clear of the follower sink's floor (binding at -20 C). tapf is a copy
-  of the fref string and its clamp at half the current plus 34 kohm for the
-  NMOS cascode's saturation voltage and margin (binding at 85 C). tapf
+  of the fref string at half the current (its clamp diode keeps xmfk's
+  width) plus 34 kohm for the NMOS cascode's saturation voltage and margin
+  (binding at 85 C). tapf
   returns through a wide NMOS on tapd, so it carries current only while tapn
   does and the tap switch still controls both.
 - The positive-charge tap is two copies of the clamped pcas string in series,
