@@ -18,8 +18,8 @@
 * has to cover grows more slowly, and the 50 mV margin on top of it not at
 * all. The drops that set the load mirror (xrp3) and the folding node (xrfr)
 * are therefore clamped by a diode and resistor in parallel. The clamp takes
-* no current at -20 C, where the full drop is needed, and an increasing share
-* as the threshold falls with the fast process and 85 C.
+* at most 3 % of the current at -20 C, where the full drop is needed, and up
+* to a quarter as the threshold falls with the fast process and 85 C.
 xmbias  ib     ib     sb0    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
 xrb0    sb0    vss    vss    rppd  w=1u   l=66.9u b=0                  $ 17.4 kohm, 0.17 V
 xmbp    pb     ib     sb1    vss  sg13_lv_nmos  w=8u    l=0.5u ng=2    $ unit, 10 uA
@@ -41,7 +41,7 @@ xmpr    ncasr  pbf    vdd    vdd  sg13_lv_pmos  w=8u    l=0.5u ng=1    $ unit, 1
 xmcr    ncasr  ncasr  fref   vss  sg13_lv_nmos  w=40u   l=0.3u ng=4    $ current density of xmcm
 xrfr    fref   vss    vss    rppd  w=1u   l=150u b=0                   $ 39 kohm, sink drop plus 0.2 V
 xrfk    fref   fk     vss    rppd  w=1u   l=488u b=0                   $ 127 kohm, softens the clamp
-xmfk    fk     fk     vss    vss  sg13_lv_nmos  w=4u    l=4u   ng=2    $ clamp, long for a Vgs that falls with process and heat
+xmfk    fk     fk     vss    vss  sg13_lv_nmos  w=4u    l=4u   ng=2    $ clamp, long, so it stays off until the threshold falls
 
 * ------------------------------------------------------------------------------
 * Bias line filters
