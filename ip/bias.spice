@@ -64,8 +64,8 @@ Cw_vcm  vcm    vss    10f                                           $ wire estim
 * saves 5 uA for positive charge and 10 uA for negative charge.
 xmtn    tapns  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
 xmgn    tapn   pp     tapns  vdd  sg13_lv_pmos  w=4u   l=0.13u ng=2 $ off for positive charge
-xrtapn  tapn   tapd   vss    rppd  w=1u  l=285u b=0                 $ 74 kohm, 0.37 V
-xmtd    tapd   tapd   vss    vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ matches xmrep, so vref is the drop of xrtapn
+xrtapn  tapn   tapd   vss    rppd  w=1u  l=285u b=0                 $ 74 kohm, 42 kohm with xrtnp
+xmtd    tapd   tapd   vss    vss  sg13_lv_nmos  w=6.6u l=0.3u ng=1  $ matches xmrep, so vref is the drop of the tapn string
 xmthp   tapms  pbias  vdd    vdd  sg13_lv_pmos  w=4u   l=1u  ng=1   $ unit, 5 uA
 xmgp    tapms  pp     tapm   vss  sg13_lv_nmos  w=4u   l=0.13u ng=2 $ off for negative charge, NMOS because tapm sits low
 xmthd   tapm   tapm   vss    vss  sg13_lv_nmos  w=4u   l=4u  ng=2
