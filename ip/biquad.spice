@@ -67,13 +67,13 @@ xm5a     da     cmc   vss    vss  sg13_lv_nmos w=4u l=1u ng=4       $ common-mod
 xm5b     db     cmc   vss    vss  sg13_lv_nmos w=4u l=1u ng=4       $ matched to xm5a
 * A second sink per side follows d1 above about 100 kHz, so the output
 * pulls as hard as it pushes. xmabm mirrors the common-mode error current.
-xm5pa    da     sga   vss    vss  sg13_lv_nmos w=16u l=1u ng=8      $ push-pull sink, 40 uA
-xm5pb    db     sgb   vss    vss  sg13_lv_nmos w=16u l=1u ng=8      $ matched to xm5pa
+xm5pa    da     sga   vss    vss  sg13_lv_nmos w=32u l=1u ng=16     $ push-pull sink, 40 uA, wide for swing
+xm5pb    db     sgb   vss    vss  sg13_lv_nmos w=32u l=1u ng=16     $ matched to xm5pa
 xrga     ibf    sga   vss         rhigh w=0.5u l=460u b=0           $ sink gate bias, 1.5 Mohm
 xrgb     ibf    sgb   vss         rhigh w=0.5u l=460u b=0           $ matched to xrga
 xcga     d1a    sga               cap_cmim w=25.8u l=25.8u          $ sink gate coupling, 1 pF
 xcgb     d1b    sgb               cap_cmim w=25.8u l=25.8u          $ matched to xcga
-xmabd    ibf    ibf   vss    vss  sg13_lv_nmos w=2u l=1u ng=1       $ half-unit diode, 5 uA
+xmabd    ibf    ibf   vss    vss  sg13_lv_nmos w=4u l=1u ng=1       $ unit diode at 5 uA, scaled with xm5pa
 xmabm    ibf    m6    vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=2     $ copy of xm8, 5 uA
 xrza     d1a    cza   vss         rppd w=1u l=15u b=0               $ left-half-plane Miller zero
 xrzb     d1b    czb   vss         rppd w=1u l=15u b=0               $ matched to xrza
