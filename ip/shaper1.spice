@@ -163,7 +163,7 @@ xrsna    outp   cms   vss         rppd w=0.5u l=192u b=0            $ output sen
 xrsnb    outn   cms   vss         rppd w=0.5u l=192u b=0            $ matched to xrsna
 xcsna    outp   cms               cap_cmim w=8.2u l=8.2u            $ sense feed-forward, 0.1 pF
 xcsnb    outn   cms               cap_cmim w=8.2u l=8.2u            $ matched to xcsna
-* The pull-up holds the outputs about 55 mV under vcm, so that the rising
+* The pull-up holds the outputs about 50 mV under vcm, so that the rising
 * output and the input pair keep their headroom at 1.14 V in range A.
 xrcmu    vdd    cms   vss         rppd w=0.5u l=685u b=0            $ 0.36 Mohm, ratio to xrsna sets the shift
 xm6a     m6     cms   ctail  vss  sg13_lv_nmos w=4u l=1u ng=1       $ error pair

@@ -58,7 +58,8 @@ enc_b rose by 13 e and sensitivity_a passed its upper limit at fast_hot
 
 Attempt 2, taken. Shaper1 gets a pull-up from vdd to its common-mode sense
 node (xrcmu, 0.36 Mohm of rppd against the two 100 kohm sense resistors), so
-its outputs idle 57 mV under vcm at fast_hot_low (0.519 V). The rising output
+its outputs idle at 0.519 V at fast_hot_low, 51 mV under vcm and 57 mV lower
+than before. The rising output
 and the pair's source both move down with them, while the falling output
 keeps more than 60 mV of margin in range A. The shift is a ratio of rppd
 resistors, so it follows vdd and not the passives corner. In the biquad only
@@ -69,7 +70,57 @@ biquad's xm4a still leaves saturation (-155 mV at 0.906 V) and its sinks
 reach -52 mV at 0.217 V, so most of what is left of nonlinearity_a comes from
 the biquad.
 
+The biquad's swing is left as it is. Moving part of its range-A gain into
+the driver would lower it, and is not part of this change.
+
 3 Results
 ---------
 
-RESULTS
+Every figure below is from ``signoff sim`` on the working tree of attempt 2
+(commit 4751f05 with the changes above), with the later stages and the bias
+cells from the schematic and the core extracted, and ENC at 85 C. The before
+column gives linearity_a at fast_hot_low from the same command on commit
+4751f05 and ENC from the CSA swing note (commit 1344546). Attempt 1 was run
+the same way. The ENC figures of attempt 2 were taken from the bench's own
+post command, rerun on the saved simulation outputs, because the first post
+run missed the project's Python environment. Rows marked not run were not
+simulated for this note.
+
+============================ ============== ========= ========= =========
+Row                          Corner         Before    Attempt 1 Attempt 2
+============================ ============== ========= ========= =========
+nonlinearity_a (%)           fast_hot_low   1.68      0.92      0.87
+nonlinearity_a (%)           fast_hot       not run   0.32      0.27
+nonlinearity_a (%)           tt             not run   0.22      not run
+nonlinearity_a (%)           slow_cold      not run   0.41      not run
+sensitivity_a (mV/fC)        fast_hot_low   10.08     10.76     10.35
+sensitivity_a (mV/fC)        fast_hot       not run   11.28     10.89
+sensitivity_a (mV/fC)        tt             not run   10.28     not run
+sensitivity_a (mV/fC)        slow_cold      not run   9.32      not run
+nonlinearity_b (%)           fast_hot_low   0.48      not run   0.26
+nonlinearity_b (%)           fast_hot       not run   not run   0.07
+nonlinearity_b (%)           tt             not run   not run   not run
+nonlinearity_b (%)           slow_cold      not run   not run   not run
+enc_a at 85 C (e)            fast_hot_low   1025.5    1028.7    1025.6
+enc_a at 85 C (e)            fast_hot       1002.4    1005.5    1002.4
+enc_b at 85 C (e)            fast_hot_low   1648.4    1660.9    1647.7
+enc_b at 85 C (e)            fast_hot       1603.5    1616.3    1602.9
+============================ ============== ========= ========= =========
+
+The pulse rows of attempt 2 (pulse_a and pulse_b at the nominal of each
+corner, without the mismatch samples at tt) are given below.
+
+============== ============ ============= ============ =============
+Corner         Peaking A    Undershoot A  Peaking B    Undershoot B
+============== ============ ============= ============ =============
+tt             161.1 ns     0.67 %        293.1 ns     0.71 %
+slow_cold      190.4 ns     0.53 %        350.7 ns     0.63 %
+fast_hot       136.4 ns     0.92 %        243.0 ns     0.82 %
+fast_hot_low   140.9 ns     0.98 %        250.9 ns     0.93 %
+============== ============ ============= ============ =============
+
+The least phase margin of loop_shaper1 over its differential, common-mode
+and follower loops in both ranges and polarities is 61.1 deg at tt,
+62.4 deg at slow_cold, 58.6 deg at fast_hot and 57.9 deg at fast_hot_low.
+loop_biquad, stage_current and power were not complete when this was
+written.
