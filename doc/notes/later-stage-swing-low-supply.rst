@@ -122,5 +122,7 @@ fast_hot_low   140.9 ns     0.98 %        250.9 ns     0.93 %
 The least phase margin of loop_shaper1 over its differential, common-mode
 and follower loops in both ranges and polarities is 61.1 deg at tt,
 62.4 deg at slow_cold, 58.6 deg at fast_hot and 57.9 deg at fast_hot_low.
-loop_biquad, stage_current and power were not complete when this was
-written.
+That of loop_biquad is 107.4 deg, 107.1 deg, 105.6 deg and 105.4 deg at the
+same corners. At tt the later stages draw 0.835 mA (stage_current bench,
+0.8405 mA before), and the power bench gives 3.919 mW in the worst mode
+(range A, positive charge), against 3.925 mW before.
