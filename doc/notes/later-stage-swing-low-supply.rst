@@ -83,7 +83,8 @@ column gives linearity_a at fast_hot_low from the same command on commit
 4751f05 and ENC from the CSA swing note (commit 1344546). Attempt 1 was run
 the same way. The ENC figures of attempt 2 were taken from the bench's own
 post command, rerun on the saved simulation outputs, because the first post
-run missed the project's Python environment. Rows marked not run were not
+run missed the project's Python environment. sensitivity_a at slow_cold
+before is the figure of the CSA swing note. Rows marked not run were not
 simulated for this note.
 
 ============================ ============== ========= ========= =========
@@ -91,16 +92,16 @@ Row                          Corner         Before    Attempt 1 Attempt 2
 ============================ ============== ========= ========= =========
 nonlinearity_a (%)           fast_hot_low   1.68      0.92      0.87
 nonlinearity_a (%)           fast_hot       not run   0.32      0.27
-nonlinearity_a (%)           tt             not run   0.22      not run
-nonlinearity_a (%)           slow_cold      not run   0.41      not run
+nonlinearity_a (%)           tt             not run   0.22      0.16
+nonlinearity_a (%)           slow_cold      not run   0.41      0.25
 sensitivity_a (mV/fC)        fast_hot_low   10.08     10.76     10.35
 sensitivity_a (mV/fC)        fast_hot       not run   11.28     10.89
-sensitivity_a (mV/fC)        tt             not run   10.28     not run
-sensitivity_a (mV/fC)        slow_cold      not run   9.32      not run
+sensitivity_a (mV/fC)        tt             not run   10.28     9.95
+sensitivity_a (mV/fC)        slow_cold      8.97      9.32      8.999
 nonlinearity_b (%)           fast_hot_low   0.48      not run   0.26
 nonlinearity_b (%)           fast_hot       not run   not run   0.07
-nonlinearity_b (%)           tt             not run   not run   not run
-nonlinearity_b (%)           slow_cold      not run   not run   not run
+nonlinearity_b (%)           tt             not run   not run   0.02
+nonlinearity_b (%)           slow_cold      not run   not run   0.09
 enc_a at 85 C (e)            fast_hot_low   1025.5    1028.7    1025.6
 enc_a at 85 C (e)            fast_hot       1002.4    1005.5    1002.4
 enc_b at 85 C (e)            fast_hot_low   1648.4    1660.9    1647.7
@@ -126,3 +127,7 @@ That of loop_biquad is 107.4 deg, 107.1 deg, 105.6 deg and 105.4 deg at the
 same corners. At tt the later stages draw 0.835 mA (stage_current bench,
 0.8405 mA before), and the power bench gives 3.919 mW in the worst mode
 (range A, positive charge), against 3.925 mW before.
+
+sensitivity_a at slow_cold stays 1 uV/fC under its lower limit of 9 mV/fC,
+as it was before at 8.97 mV/fC. Attempt 2 leaves the open-loop gain of both
+amplifiers as it was, so it neither fixes nor worsens that row.
