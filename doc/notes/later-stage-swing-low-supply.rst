@@ -128,6 +128,5 @@ same corners. At tt the later stages draw 0.835 mA (stage_current bench,
 0.8405 mA before), and the power bench gives 3.919 mW in the worst mode
 (range A, positive charge), against 3.925 mW before.
 
-sensitivity_a at slow_cold stays 1 uV/fC under its lower limit of 9 mV/fC,
-as it was before at 8.97 mV/fC. Attempt 2 leaves the open-loop gain of both
-amplifiers as it was, so it neither fixes nor worsens that row.
+sensitivity_a at slow_cold rose from 8.97 mV/fC to 8.999 mV/fC, which is
+still 1 uV/fC under its lower limit of 9 mV/fC, so that row stays missed.
