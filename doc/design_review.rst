@@ -448,8 +448,13 @@ another run is named.
      - The corner is locked as fast_hot_low, and every row runs there.
        nonlinearity_a (2.11 %), nonlinearity_b (6.42 %) and
        model_agreement (17.0 %, through the same compression) are listed
-       in signoff/pending at that corner. The mend of the bias lines is
-       taken by the work on the whole operating range.
+       in signoff/pending at that corner. The bias lines now clamp the
+       folding-node and load-mirror drops and the negative-charge tap has a
+       second floor (CSA swing note), and shaper1 idles 51 mV under vcm with
+       wider biquad sinks (note on the later-stage swing at low supply).
+       ``signoff sim`` on commit 7f86b28's circuits gave 0.87 % (A) and
+       0.26 % (B) at fast_hot_low, schematic later stages, CSA core
+       extracted.
      - every row at fast_hot_low
    * - G5
      - The chain benches did not check their operating point, and the ENC
