@@ -58,7 +58,7 @@ xmfk    fk     fk     vss    vss  sg13_lv_nmos  w=4u    l=4u   ng=2    $ clamp, 
 * is 0.30 Mohm rather than half, because the tail's own gate leakage flows
 * through it too, and 0.25 Mohm took 2 mV of CSA saturation margin at
 * fast_hot_low.
-xrpf    pb     pbf    vss    rppd  w=0.5u l=577u b=0                   $ 0.30 Mohm, pbf's dc as with 0.5 Mohm and 11 pF
+xrpf    pb     pbf    vss    rppd  w=0.5u l=577u b=0                   $ 0.30 Mohm, pbf within 0.1 mV of its dc with 0.5 Mohm
 xcpf    vdd    pbf    vdd    vdd  sg13_lv_pmos  w=480u  l=4u   ng=48   $ 22 pF, short fingers for low channel noise
 xrnf    ib     ibf    vss    rppd  w=0.5u l=960u b=0                   $ 0.5 Mohm
 xcnf    vss    ibf    vss    vss  sg13_lv_nmos  w=200u  l=4u   ng=20   $ 9 pF
