@@ -87,9 +87,13 @@ corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives),
 fast_hot (ff, 1.32 V, 85 C, bcs passives) and fast_hot_low (ff, 1.14 V, 85 C,
 bcs passives), and the ENC rows also run each corner at 85 C. Mismatch rows
 use 20 fixed-seed samples at tt. Every figure comes from the run ``signoff run
-signoff/channel.toml`` on commit 1ee0629 (runs/channel-signoff.md), and the CSA
-loop margin also from ``signoff run signoff/csa_core.toml`` on the same commit
-(runs/csa_core-signoff.md). In the Source column, extracted CSA means the CSA
+signoff/channel.toml`` on commit a65cc85 in the work tree (runs/channel-signoff.md),
+and the CSA loop margin also from ``signoff run signoff/csa_core.toml`` on commit
+1ee0629 (runs/csa_core-signoff.md), whose core and layout are unchanged. The
+other records that this datasheet names (modes, pulses, ENC sweep, pre_layout
+bound, floor, pile-up, supply, SAR sampling and crossings) were made on earlier
+commits, before the CSA bias lines, shaper1 and the biquad were changed, and
+have not been rerun, so they describe the earlier circuit. In the Source column, extracted CSA means the CSA
 core from its extracted layout and every other block from its schematic,
 extracted means csa_core alone from its layout, and model, extracted CSA means
 the real-number model against the former. ENC is a .noise estimate from the
@@ -99,27 +103,27 @@ run with the kit's gate-to-contact estimate put back (section 4.1).
 =================================== ================ ============ ================== ==================== ======
 Row                                 Limit            Worst        Where              Source               Status
 =================================== ================ ============ ================== ==================== ======
-ENC, range A, 18.5 pF               at most 800 e    1026 e       fast_hot_low, 85 C extracted CSA        missed
-ENC, range B, 40 pF                 at most 1300 e   1673 e       fast_hot_low, 85 C extracted CSA        missed
-Peaking time, range A               128 to 192 ns    188.4 ns     slow_cold          extracted CSA        met
-Peaking time, range B               240 to 360 ns    245.7 ns     fast_hot           extracted CSA        met
-Undershoot, range A                 at most 2 %      0.95 %       fast_hot           extracted CSA        met
-Undershoot, range B                 at most 2 %      1.06 %       fast_hot_low       extracted CSA        met
-Undershoot, range A, mismatch       at most 2 %      0.80 %       tt                 extracted CSA        met
-Undershoot, range B, mismatch       at most 2 %      0.80 %       tt                 extracted CSA        met
-Nonlinearity, range A, to 100 fC    at most 1 %      2.11 %       fast_hot_low       extracted CSA        missed
-Nonlinearity, range B, to 500 fC    at most 1 %      6.42 %       fast_hot_low       extracted CSA        missed
-CSA loop phase margin, 0 and 40 pF  at least 55 deg  61.2 deg     slow_cold, B, 0 pF extracted            met
-First shaper phase margin           at least 45 deg  59.0 deg     fast_hot_low       extracted CSA        met
-Biquad phase margin                 at least 45 deg  106.0 deg    fast_hot_low       extracted CSA        met
-Driver phase margin, SAR load       at least 45 deg  51.9 deg     fast_hot_low       extracted CSA        met
+ENC, range A, 18.5 pF               at most 800 e    1025.5 e     fast_hot_low, 85 C extracted CSA        missed
+ENC, range B, 40 pF                 at most 1300 e   1647.7 e     fast_hot_low, 85 C extracted CSA        missed
+Peaking time, range A               128 to 192 ns    190.4 ns     slow_cold          extracted CSA        met
+Peaking time, range B               240 to 360 ns    243.0 ns     fast_hot           extracted CSA        met
+Undershoot, range A                 at most 2 %      0.98 %       fast_hot_low       extracted CSA        met
+Undershoot, range B                 at most 2 %      0.93 %       fast_hot_low       extracted CSA        met
+Undershoot, range A, mismatch       at most 2 %      0.72 %       tt                 extracted CSA        met
+Undershoot, range B, mismatch       at most 2 %      0.79 %       tt                 extracted CSA        met
+Nonlinearity, range A, to 100 fC    at most 1 %      0.87 %       fast_hot_low       extracted CSA        met   
+Nonlinearity, range B, to 500 fC    at most 1 %      0.26 %       fast_hot_low       extracted CSA        met   
+CSA loop phase margin, 0 and 40 pF  at least 55 deg  61.9 deg     slow_cold, B, 0 pF extracted            met
+First shaper phase margin           at least 45 deg  57.9 deg     fast_hot_low       extracted CSA        met
+Biquad phase margin                 at least 45 deg  105.4 deg    fast_hot_low       extracted CSA        met
+Driver phase margin, SAR load       at least 45 deg  51.8 deg     fast_hot_low       extracted CSA        met
 Bias start-up                       at least 1       1            every corner       extracted CSA        met
 Function, modes A and B             2 modes          2            every corner       extracted CSA        met
-Power, 1.2 V, 27 C, every mode      at most 4 mW     3.934 mW     tt, A, pol 1       extracted CSA        met
-Model against transistors, peak     at most 3 %      17.0 %       fast_hot_low, B    model, extracted CSA missed
-Sensitivity, range A (stretch)      9 to 11 mV/fC    8.97 mV/fC   slow_cold          extracted CSA        missed
-Sensitivity, range B (stretch)      1.8 to 2.2 mV/fC 1.795 mV/fC  slow_cold          extracted CSA        missed
-Baseline offset, mismatch (stretch) -20 to 20 mV     11.6 mV      tt, pol 1          extracted CSA        met
+Power, 1.2 V, 27 C, every mode      at most 4 mW     3.919 mW     tt, A, pol 1       extracted CSA        met
+Model against transistors, peak     at most 3 %      1.32 %       fast_hot_low       model, extracted CSA met   
+Sensitivity, range A (stretch)      9 to 11 mV/fC    9.00 mV/fC   slow_cold          extracted CSA        missed
+Sensitivity, range B (stretch)      1.8 to 2.2 mV/fC 2.186 mV/fC  fast_hot           extracted CSA        met   
+Baseline offset, mismatch (stretch) -20 to 20 mV     -13.1 mV     tt, pol 1          extracted CSA        met
 =================================== ================ ============ ================== ==================== ======
 
 The rows below are the project's own, from the same run and with the same
@@ -128,47 +132,47 @@ source.
 ==================================== ================ ========= ====================== ============= ======
 Row                                  Limit            Worst     Where                  Source        Status
 ==================================== ================ ========= ====================== ============= ======
-Pile-up, second peak, range B        at most 1 %      0.80 %    tt                     extracted CSA met
+Pile-up, second peak, range B        at most 1 %      0.82 %    tt                     extracted CSA met
 Full-scale pulses in the SAR window  4 combinations   4         every corner           extracted CSA met
-Pole-zero copy against CSA reference -5 to 5 mV       -2.9 mV   fast_hot               extracted CSA met
-Supply current of the later stages   0.75 to 0.85 mA  0.842 mA  tt                     extracted CSA met
-CSA core margin above saturation     at least 50 mV   51.2 mV   fast_hot_low, pol 1    extracted CSA met
-Supply to differential output        at most 0.1 V/V  1.081 V/V fast_hot_low, B, 1 MHz extracted CSA missed
-ENC ceiling, range A                 at most 1036.2 e 1026 e    fast_hot_low, 85 C     extracted CSA met
-ENC ceiling, range B                 at most 1689.3 e 1673 e    fast_hot_low, 85 C     extracted CSA met
+Pole-zero copy against CSA reference -5 to 5 mV       -3.1 mV   fast_hot               extracted CSA met
+Supply current of the later stages   0.75 to 0.85 mA  0.835 mA  tt                     extracted CSA met
+CSA core margin above saturation     at least 50 mV   54.9 mV   fast_hot_low, pol 1    extracted CSA met
+Supply to differential output        at most 0.1 V/V  0.909 V/V slow_cold              extracted CSA missed
+ENC ceiling, range A                 at most 1036.2 e 1025.5 e  fast_hot_low, 85 C     extracted CSA met
+ENC ceiling, range B                 at most 1689.3 e 1647.7 e  fast_hot_low, 85 C     extracted CSA met
 Operating point, 14 chain benches    at most 1 mV     0.0005 mV every corner           extracted CSA met
 ==================================== ================ ========= ====================== ============= ======
 
-Every row outside ENC and the supply is met at tt, slow_cold and fast_hot. At
-fast_hot_low the CSA runs out of swing, because the drops of its constant-gm
-bias current across rppd are largest there while the supply is lowest, so
-its cascode node x runs onto the cascode's floor. Both nonlinearity rows are
-missed there, and the model's agreement with them, because the transistors'
-full-scale pulse is compressed (976 mV against 1033 mV from the model in
-range A, 902 mV against 1055 mV in range B). The SAR window row still holds
-at fast_hot_low only because of that compression.
+Every row outside ENC and the supply is met at the four locked corners. At
+fast_hot_low the CSA used to run out of swing, because the drops of its
+constant-gm bias current across rppd grow while the supply is lowest. The
+folding-node and load-mirror drops are now clamped where the thresholds fall,
+and shaper1 idles about 50 mV under vcm so that the later stages keep their
+swing at 1.14 V (design notes on the CSA swing and on the later-stage swing).
+The baseline still follows the supply, so the least SAR window margin is
+15.0 mV, range B with positive charge at fast_hot_low.
 
 The power is given below in mW for each combination of range and pol at tt.
 
 ======= =============== ===============
 Range   Negative charge Positive charge
 ======= =============== ===============
-A       3.910           3.934
-B       3.904           3.931
+A       3.884           3.919
+B       3.877           3.917
 ======= =============== ===============
 
-Positive charge draws 24 uW more, because the CSA output idles 0.1 V higher
+Positive charge draws 35 uW more, because the CSA output idles 0.1 V higher
 and the follower sink carries more current through its output conductance.
 The row was cut by 75 uW in the worst combination from the folding sinks, the
 unused reference tap and the cascode-bias replica, while the input pair's
 tail and the later stages kept their currents (design note on power in both
 polarities).
 
-Range-A sensitivity is 8.97 mV/fC at slow_cold and range-B sensitivity
-1.795 mV/fC there, both under their stretch limits, because the charge gain
-follows cap_cmim, whose spread of plus and minus 10 % is as wide as the row,
-and the merged extraction now keeps the input pair's whole gate-drain
-capacitance. The supply row is the project's own, because 10 mV of supply
+Range-A sensitivity is 8.999 mV/fC at slow_cold, 0.001 mV/fC under its
+stretch limit, because the charge gain follows cap_cmim, whose spread of plus
+and minus 10 % is as wide as the row, and the merged extraction keeps the
+input pair's whole gate-drain capacitance. Range-B sensitivity is 1.816 to
+2.186 mV/fC, inside its stretch row. The supply row is the project's own, because 10 mV of supply
 ripple must move the output by under one LSB (1.17 mV) of the SAR, and it is
 missed at every corner (section 6). The operating-point row compares the
 first point of every transient of each chain bench with an operating-point
@@ -251,7 +255,9 @@ poles from ac runs up to each block's output, the CSA clip levels from a dc
 sweep of its swing and the noise densities from a .noise run of the CSA
 output. The model then runs a full-scale hit, and its peak is compared with
 the transistors' full-scale pulse. The table gives the figures of the run
-``signoff run signoff/channel.toml`` on commit 1ee0629.
+``signoff run signoff/channel.toml`` on commit 1ee0629, before the CSA bias
+lines and the later stages kept their swing at fast_hot_low. The run on commit
+a65cc85 gives a worst peak error of 1.32 %, at fast_hot_low.
 
 ============ ====== ============ ============ =========== =========== ==========
 Corner       Range  Peak,        Peak, model  Peaking,    Peaking,    Peak error
@@ -410,9 +416,9 @@ driver     fully differential two-stage amplifier, gain 2, the last pole,
 channel    top cell: the blocks and the mode inverters
 ========== ==============================================================
 
-The supply current at tt is 3.26 mA in range A with negative charge
-(3.910 mW), of which 0.842 mA goes to shaper1, the biquad and the driver
-together (sign-off run on commit 1ee0629).
+The supply current at tt is 3.24 mA in range A with negative charge
+(3.884 mW), of which 0.835 mA goes to shaper1, the biquad and the driver
+together (sign-off run on commit a65cc85).
 
 9 Layout
 ========

@@ -98,69 +98,70 @@ locked corners tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -20 C, wcs passives),
 fast_hot (ff, 1.32 V, 85 C, bcs passives) and fast_hot_low (ff, 1.14 V, 85 C,
 bcs passives). Binding rows are judged with the CSA core extracted from its
 layout and every other block from its schematic. Every figure comes from the
-run `signoff run signoff/channel.toml` on commit 1ee0629, whose table is kept in
-`runs/channel-signoff.md`, and the CSA loop margin also from `signoff run
-signoff/csa_core.toml` on the same commit (`runs/csa_core-signoff.md`). ENC is
-a .noise estimate. Beside each ENC figure is its bound with the kit's
-gate-to-contact estimate put back (`pre_layout=1`, `make prelayout-bound`,
-`runs/prelayout-bound.md`, same circuit), because the sign-off's extraction
-leaves it out. In the source column, extracted CSA means the CSA core from its
+run `signoff run signoff/channel.toml` on commit a65cc85 in the work tree,
+whose table is kept in `runs/channel-signoff.md`. `signoff run
+signoff/csa_core.toml` on commit 1ee0629 (`runs/csa_core-signoff.md`) still
+holds, because the core and its layout have not changed since. ENC is a .noise
+estimate. The bound with the kit's gate-to-contact estimate put back
+(`make prelayout-bound`, `runs/prelayout-bound.md`) and the other records in
+`runs/` were made on earlier commits, before the CSA bias lines, shaper1 and
+the biquad were changed, and have not been rerun. In the source column, extracted CSA means the CSA core from its
 extracted layout and every other block from its schematic, extracted means
 csa_core alone from its layout, and model, extracted CSA means the real-number
 model, fitted in the same run, against the former.
 
 | row                                   | limit            | worst figure       | where                            | source               | status  |
 |---------------------------------------|------------------|--------------------|----------------------------------|----------------------|---------|
-| ENC, range A, 18.5 pF                 | 800 e            | 1026 e (bound 1110 e) | fast_hot_low, 85 C            | extracted CSA        | missed  |
-| ENC, range B, 40 pF                   | 1300 e           | 1673 e (bound 1735 e) | fast_hot_low, 85 C            | extracted CSA        | missed  |
-| peaking time, range A                 | 128 to 192 ns    | 188.4 ns           | slow_cold (136.7 fast_hot)       | extracted CSA        | met     |
-| peaking time, range B                 | 240 to 360 ns    | 245.7 ns           | fast_hot (354.0 slow_cold)       | extracted CSA        | met     |
-| undershoot, range A                   | 2 %              | 0.95 %             | fast_hot                         | extracted CSA        | met     |
-| undershoot, range B                   | 2 %              | 1.06 %             | fast_hot_low                     | extracted CSA        | met     |
-| undershoot, range A, 20 samples       | 2 %              | 0.80 %             | tt                               | extracted CSA        | met     |
-| undershoot, range B, 20 samples       | 2 %              | 0.80 %             | tt                               | extracted CSA        | met     |
-| nonlinearity, range A, 100 fC         | 1 %              | 2.11 %             | fast_hot_low (0.45 slow_cold)    | extracted CSA        | missed  |
-| nonlinearity, range B, 500 fC         | 1 %              | 6.42 %             | fast_hot_low (0.16 fast_hot)     | extracted CSA        | missed  |
-| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 61.2 deg           | slow_cold, 0 pF, range B         | extracted            | met     |
-| shaper1 phase margin                  | 45 deg           | 59.0 deg           | fast_hot_low                     | extracted CSA        | met     |
-| biquad phase margin                   | 45 deg           | 106.0 deg          | fast_hot_low                     | extracted CSA        | met     |
-| driver phase margin                   | 45 deg           | 51.9 deg           | fast_hot_low                     | extracted CSA        | met     |
+| ENC, range A, 18.5 pF                 | 800 e            | 1025.5 e           | fast_hot_low, 85 C               | extracted CSA        | missed  |
+| ENC, range B, 40 pF                   | 1300 e           | 1647.7 e           | fast_hot_low, 85 C               | extracted CSA        | missed  |
+| peaking time, range A                 | 128 to 192 ns    | 190.4 ns           | slow_cold (136.4 least)          | extracted CSA        | met     |
+| peaking time, range B                 | 240 to 360 ns    | 243.0 ns           | fast_hot (350.7 slow_cold)       | extracted CSA        | met     |
+| undershoot, range A                   | 2 %              | 0.98 %             | fast_hot_low                     | extracted CSA        | met     |
+| undershoot, range B                   | 2 %              | 0.93 %             | fast_hot_low                     | extracted CSA        | met     |
+| undershoot, range A, 20 samples       | 2 %              | 0.72 %             | tt                               | extracted CSA        | met     |
+| undershoot, range B, 20 samples       | 2 %              | 0.79 %             | tt                               | extracted CSA        | met     |
+| nonlinearity, range A, 100 fC         | 1 %              | 0.87 %             | fast_hot_low                     | extracted CSA        | met     |
+| nonlinearity, range B, 500 fC         | 1 %              | 0.26 %             | fast_hot_low                     | extracted CSA        | met     |
+| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 61.9 deg           | slow_cold, 0 pF, range B         | extracted CSA        | met     |
+| shaper1 phase margin                  | 45 deg           | 57.9 deg           | fast_hot_low                     | extracted CSA        | met     |
+| biquad phase margin                   | 45 deg           | 105.4 deg          | fast_hot_low                     | extracted CSA        | met     |
+| driver phase margin                   | 45 deg           | 51.8 deg           | fast_hot_low                     | extracted CSA        | met     |
 | bias start-up                         | 1                | 1                  | every corner                     | extracted CSA        | met     |
 | function, both modes                  | 2 modes          | 2                  | every corner                     | extracted CSA        | met     |
-| power, 1.2 V, 27 C, every mode        | 4 mW             | 3.934 mW           | tt, range A, pol 1               | extracted CSA        | met     |
-| model against transistors             | 3 %              | 17.0 %             | fast_hot_low, range B (0.98 slow_cold) | model, extracted CSA | missed |
-| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 8.97 mV/fC         | slow_cold (10.73 fast_hot)       | extracted CSA        | missed  |
-| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 1.795 mV/fC        | slow_cold (2.164 fast_hot)       | extracted CSA        | missed  |
-| baseline offset, 20 samples (stretch) | 20 mV            | 11.6 mV            | tt, pol 1                        | extracted CSA        | met     |
+| power, 1.2 V, 27 C, every mode        | 4 mW             | 3.919 mW           | tt, range A, pol 1               | extracted CSA        | met     |
+| model against transistors             | 3 %              | 1.32 %             | fast_hot_low                     | model, extracted CSA | met     |
+| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 8.999 mV/fC        | slow_cold (10.89 fast_hot)       | extracted CSA        | missed  |
+| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 2.186 mV/fC        | fast_hot (1.816 slow_cold)       | extracted CSA        | met     |
+| baseline offset, 20 samples (stretch) | 20 mV            | -13.1 mV           | tt, pol 1                        | extracted CSA        | met     |
 
-The CSA runs out of swing at fast_hot_low, where the drops of its
-constant-gm bias current across rppd are largest while the supply is lowest,
-so both nonlinearity rows and the model's agreement, which follows the
-compressed pulse there, are missed at that corner alone and listed in
-`signoff/pending`. Both ENC rows are missed. At each corner's own tail, sinks
+The CSA bias lines now clamp the drops that used to run its cascode node onto
+the floor at fast_hot_low, and shaper1 idles about 50 mV under vcm, so both
+nonlinearity rows and the model's agreement hold at every locked corner. Both ENC rows are missed. At each corner's own tail, sinks
 and loads, the input pair, the detector resistance and Rf give a floor of
 794 e in range A and 1307 e in range B at fast_hot_low and 85 C (`make
 enc-floor`, `runs/enc-floor.md`), so neither row is shown out of reach, and
 the attempts are recorded in `doc/notes/enc.rst`. The range-A sensitivity
-fell under its stretch limit at slow_cold once the merged extraction kept the
-input pair's whole gate-drain capacitance.
+is 0.001 mV/fC under its stretch limit at slow_cold.
 
 The project's own rows hold the operating point of every chain bench (each
 transient's first point within 1 mV of an operating-point run of the same
 deck, under 1 uV in every run), the ENC ceilings (1036.2 e and 1689.3 e, the
 worst figures above plus 1 %), pile-up, the SAR window in all four modes, the
-pole-zero copy offset, the later-stage current (0.842 mA) and the CSA core's
-saturation margin (51.2 mV at fast_hot_low), and all are met. The project's
+pole-zero copy offset, the later-stage current (0.835 mA) and the CSA core's
+saturation margin (54.9 mV at fast_hot_low), and all are met. The project's
 supply row, at most 0.1 V/V from vdd to the differential output at 1 kHz and
-1 MHz, is missed at every corner, worst 1.081 V/V at fast_hot_low in range B
-at 1 MHz, after three attempts recorded in `doc/notes/supply.rst`. The open
+1 MHz, is missed at every corner, worst 0.909 V/V at slow_cold, after six attempts
+recorded in `doc/notes/supply.rst`. The SAR window row holds in all four
+modes, but with 15.0 mV to spare at fast_hot_low, because the baseline is
+still 0.42 vdd. The baseline reference that does not follow the supply is not
+built yet and stands in `signoff/pending`. The open
 rows are listed in `signoff/pending`, together with the tool row of the
 extraction's missing gate-to-contact coupling and the crossings. Of the
-planted circuit faults, the driver's tail of 9 units in place of 18 cannot be
-shown while the model's agreement already fails at fast_hot_low, and the
+planted circuit faults, the driver's tail of 9 units in place of 18 is now
+caught by the model's agreement, and the
 polarity decode fault leaves the circuit with no operating point, which the
 function bench's guard now stops as an error that the sign-off does not count
-as a catch, so both stand in `signoff/pending`. A third circuit fault, the
+as a catch, so it stands in `signoff/pending`. A third circuit fault, the
 switch of the negative-charge reference tap gated from pn in place of pp,
 comes with the tap switch of the power cut and fails the typical function row
 (1 mode of 2 in `signoff sim` of the function bench at tt on a patched copy).
