@@ -64,9 +64,10 @@ B     +500 fC  40 pF    988.4 mV 1.977 mV/fC 294.0 ns +506.2 mV falling
 
 The baseline is 0.42 vdd either side of zero. It follows the supply, so that a
 full-scale pulse stays inside the SAR window of plus and minus 0.6 V
-differential at 1.32 V. At 1.14 V the baseline is 0.479 V, and a full-scale
-pulse with bcs capacitors would leave the window once the CSA keeps its
-swing at fast_hot_low (design review, case H1). Full scale is 100 fC in range A and 500 fC in range B.
+differential at 1.32 V. At 1.14 V the baseline is 0.479 V, and the full-scale
+pulse of range B with positive charge keeps 15.0 mV inside the window at
+fast_hot_low (sign-off run on commit a65cc85, CSA core extracted), the least
+of the four locked corners (design review, case H1). Full scale is 100 fC in range A and 500 fC in range B.
 
 The detector model used by every testbench is its capacitance, 70 ohm in
 series and a step with 1 ns edges across a 1 pF injection capacitor counted

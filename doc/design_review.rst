@@ -521,9 +521,11 @@ another run is named.
        full-scale pulse with bcs capacitors about 1.09 V, so range A peaks
        at +0.614 V and range B at -0.604 V.
      - high
-     - Taken by the work on the whole operating range (a baseline from a
-       reference that does not follow the supply). Today the window row
-       holds at fast_hot_low only because the CSA compresses there.
+     - Not built yet, and listed in signoff/pending as baseline_reference.
+       With the CSA's swing mended (G4) the window row still holds at
+       fast_hot_low, with 15.0 mV to spare in range B with positive charge
+       (sign-off run on commit a65cc85), because the later stages now swing
+       less there than the estimate of 1.09 V.
      - window_modes at fast_hot_low
    * - H2
      - A fixed check of the CSA input against its reference fails good
