@@ -47,11 +47,12 @@ vss    ground
 =======
 
 The four combinations of range and pol at tt are given in the table, from
-``make run`` on commit 649d2d8, whose circuits are those of the sign-off run,
-with the CSA core extracted. Range A with negative charge and range B with
-positive charge are the two modes of the specification. Sensitivity is the
-full-scale peak over its charge, and the baseline is the differential output
-at rest.
+``make run`` on commit 649d2d8 with the CSA core extracted. That run was made
+on the earlier circuit, before the CSA bias lines, shaper1 and the biquad were
+changed (section 4), and has not been repeated. Range A with negative charge
+and range B with positive charge are the two modes of the specification.
+Sensitivity is the full-scale peak over its charge, and the baseline is the
+differential output at rest.
 
 ===== ======== ======== ======== =========== ======== ========= =======
 Range Charge   Detector Peak     Sensitivity Peaking  Baseline  Pulse
@@ -75,7 +76,7 @@ within that capacitance. Each output is loaded by 1 pF of SAR sampling
 capacitance behind a CMOS sampling switch.
 
 The full-scale pulses of the four combinations at tt are shown below (``make
-run`` on commit 649d2d8, CSA core extracted).
+run`` on commit 649d2d8, the earlier circuit, CSA core extracted).
 
 .. image:: plots/pulses_tt.png
    :width: 60 %
@@ -101,19 +102,19 @@ the real-number model against the former. ENC is a .noise estimate from the
 output noise density and the simulated pulse peak, and its bound is the same
 run with the kit's gate-to-contact estimate put back (section 4.1).
 
-=================================== ================ ============ ================== ==================== ======
+=================================== ================ ============ ================== ==================== ==================================
 Row                                 Limit            Worst        Where              Source               Status
-=================================== ================ ============ ================== ==================== ======
+=================================== ================ ============ ================== ==================== ==================================
 ENC, range A, 18.5 pF               at most 800 e    1025.5 e     fast_hot_low, 85 C extracted CSA        missed
 ENC, range B, 40 pF                 at most 1300 e   1647.7 e     fast_hot_low, 85 C extracted CSA        missed
-Peaking time, range A               128 to 192 ns    190.4 ns     slow_cold          extracted CSA        met
-Peaking time, range B               240 to 360 ns    243.0 ns     fast_hot           extracted CSA        met
+Peaking time, range A               128 to 192 ns    190.4 ns     slow_cold          extracted CSA        missed at crossings (section 7)
+Peaking time, range B               240 to 360 ns    243.0 ns     fast_hot           extracted CSA        missed at crossings (section 7)
 Undershoot, range A                 at most 2 %      0.98 %       fast_hot_low       extracted CSA        met
 Undershoot, range B                 at most 2 %      0.93 %       fast_hot_low       extracted CSA        met
 Undershoot, range A, mismatch       at most 2 %      0.72 %       tt                 extracted CSA        met
 Undershoot, range B, mismatch       at most 2 %      0.79 %       tt                 extracted CSA        met
-Nonlinearity, range A, to 100 fC    at most 1 %      0.87 %       fast_hot_low       extracted CSA        met   
-Nonlinearity, range B, to 500 fC    at most 1 %      0.26 %       fast_hot_low       extracted CSA        met   
+Nonlinearity, range A, to 100 fC    at most 1 %      0.87 %       fast_hot_low       extracted CSA        met
+Nonlinearity, range B, to 500 fC    at most 1 %      0.26 %       fast_hot_low       extracted CSA        met
 CSA loop phase margin, 0 and 40 pF  at least 55 deg  61.9 deg     slow_cold, B, 0 pF extracted            met
 First shaper phase margin           at least 45 deg  57.9 deg     fast_hot_low       extracted CSA        met
 Biquad phase margin                 at least 45 deg  105.4 deg    fast_hot_low       extracted CSA        met
@@ -121,11 +122,11 @@ Driver phase margin, SAR load       at least 45 deg  51.8 deg     fast_hot_low  
 Bias start-up                       at least 1       1            every corner       extracted CSA        met
 Function, modes A and B             2 modes          2            every corner       extracted CSA        met
 Power, 1.2 V, 27 C, every mode      at most 4 mW     3.919 mW     tt, A, pol 1       extracted CSA        met
-Model against transistors, peak     at most 3 %      1.32 %       fast_hot_low       model, extracted CSA met   
+Model against transistors, peak     at most 3 %      1.32 %       fast_hot_low       model, extracted CSA met
 Sensitivity, range A (stretch)      9 to 11 mV/fC    9.00 mV/fC   slow_cold          extracted CSA        missed
-Sensitivity, range B (stretch)      1.8 to 2.2 mV/fC 2.186 mV/fC  fast_hot           extracted CSA        met   
+Sensitivity, range B (stretch)      1.8 to 2.2 mV/fC 2.186 mV/fC  fast_hot           extracted CSA        met
 Baseline offset, mismatch (stretch) -20 to 20 mV     -13.1 mV     tt, pol 1          extracted CSA        met
-=================================== ================ ============ ================== ==================== ======
+=================================== ================ ============ ================== ==================== ==================================
 
 The rows below are the project's own, from the same run and with the same
 source.
@@ -144,14 +145,15 @@ ENC ceiling, range B                 at most 1689.3 e 1647.7 e  fast_hot_low, 85
 Operating point, 14 chain benches    at most 1 mV     0.0005 mV every corner           extracted CSA met
 ==================================== ================ ========= ====================== ============= ======
 
-Every row outside ENC and the supply is met at the four locked corners. At
-fast_hot_low the CSA used to run out of swing, because the drops of its
-constant-gm bias current across rppd grow while the supply is lowest. The
-folding-node and load-mirror drops are now clamped where the thresholds fall,
-and shaper1 idles about 50 mV under vcm so that the later stages keep their
-swing at 1.14 V (design notes on the CSA swing and on the later-stage swing).
-The baseline still follows the supply, so the least SAR window margin is
-15.0 mV, range B with positive charge at fast_hot_low.
+Every row outside ENC and the supply is met at the four locked corners, and
+both peaking windows are missed at corner crossings that the specification's
+ranges allow (section 7). At fast_hot_low the CSA used to run out of swing,
+because the drops of its constant-gm bias current across rppd grow while the
+supply is lowest. The folding-node and load-mirror drops are now clamped where
+the thresholds fall, and shaper1 idles about 50 mV under vcm so that the later
+stages keep their swing at 1.14 V (design notes on the CSA swing and on the
+later-stage swing). The baseline still follows the supply, so the least SAR
+window margin is 15.0 mV, range B with positive charge at fast_hot_low.
 
 The power is given below in mW for each combination of range and pol at tt.
 
@@ -185,11 +187,14 @@ operating point fails the row in place of giving wrong figures.
 ---------
 
 Both ENC rows are missed. The table gives ENC at 85 C, where both rows are
-worst, at every corner, with the bound of the same circuit with
-``pre_layout=1`` on every extracted MOS (``make prelayout-bound``,
-runs/prelayout-bound.md, commit 649d2d8) and the floor of the input pair, its
-sinks and loads, the detector resistance and Rf at the corner's own currents
-(``make enc-floor``, runs/enc-floor.md, commit 9ed72c2). The figures are in e.
+worst, at every corner, and the bound of the same circuit with
+``pre_layout=1`` on every extracted MOS, both from ``make prelayout-bound``
+(runs/prelayout-bound.md, commit 649d2d8), with the floor of the input pair,
+its sinks and loads, the detector resistance and Rf at the corner's own
+currents (``make enc-floor``, runs/enc-floor.md, commit 9ed72c2). Both records
+were made on the earlier circuit (section 4) and have not been rerun. The
+sign-off run on commit a65cc85 gives 1025.5 e and 1647.7 e at fast_hot_low
+and 85 C in place of the 1026 e and 1673 e below. The figures are in e.
 
 ============ ======== ======== ======== ======== ======== ========
 Corner       A        A bound  A floor  B        B bound  B floor
@@ -210,7 +215,9 @@ and the booster alone gives 445 e there. The attempts are kept in the ENC
 design note.
 
 The ENC breakdown at fast_hot_low and 85 C, in electrons, is given below from
-the sign-off run. The shares add in quadrature.
+the sign-off run on commit 1ee0629, on the earlier circuit (section 4); the
+breakdown of the run on commit a65cc85 is not recorded. The shares add in
+quadrature.
 
 ================== ===================== ======================
 Source             Range A               Range B
@@ -232,8 +239,8 @@ Total              1026                  1673
 ================== ===================== ======================
 
 ENC against detector capacitance at tt is shown below (``make enc-sweep``,
-runs/enc-sweep.md, commit 649d2d8, whose circuits are those of the sign-off
-run, CSA core extracted). It is 878 e at 18.5 pF in range A and 1431 e at
+runs/enc-sweep.md, commit 649d2d8, the earlier circuit of section 4, CSA
+core extracted). It is 878 e at 18.5 pF in range A and 1431 e at
 40 pF in range B at 27 C.
 
 .. image:: plots/enc_vs_cdet.png
@@ -254,8 +261,11 @@ The model bench of the sign-off fits the model at each corner. It simulates
 the channel in both modes with the CSA core extracted and takes the gains and
 poles from ac runs up to each block's output, the CSA clip levels from a dc
 sweep of its swing and the noise densities from a .noise run of the CSA
-output. The model then runs a full-scale hit, and its peak is compared with
-the transistors' full-scale pulse. The table gives the figures of the run
+output. The model's noise is the CSA's alone, with the later stages' noise
+left out, so its ENC is 5 % to 13 % under the transistors' (design review,
+cases G8 and H4) and it is no estimate of the channel's ENC. The model then
+runs a full-scale hit, and its peak is compared with the transistors'
+full-scale pulse. The table gives the figures of the run
 ``signoff run signoff/channel.toml`` on commit 1ee0629, before the CSA bias
 lines and the later stages kept their swing at fast_hot_low. The run on commit
 a65cc85 gives a worst peak error of 1.32 %, at fast_hot_low.
@@ -277,19 +287,20 @@ fast_hot_low B      901.5 mV     1055.1 mV    256.5 ns    247.5 ns    17.04 %
 The model's small-signal peak lies within 0.05 % of the one that the ac
 transfer gives, so the error at the first three corners is mostly the
 transistors' compression at full scale, at most 1 %. At fast_hot_low the CSA
-runs out of swing (section 4), and the model, which is linear up to the CSA's
-clip levels, does not follow the compressed pulse, so the row is missed
-there and listed in signoff/pending. The planted fault of the driver's tail
-(9 units in place of 18) moved the peak error to 24.6 % to 33.1 % in the run
-on commit 99e73b5, but the sign-off cannot show it while the row already
-fails at fast_hot_low, so the fault is listed in signoff/pending too.
+of that earlier circuit ran out of swing, and the model, which is linear up
+to the CSA's clip levels, did not follow the compressed pulse. With the
+clamped CSA bias lines and the later-stage swing of commit a65cc85 the row
+holds at every locked corner, 0.34 % to 1.32 % (section 4). The planted
+fault of the driver's tail (9 units in place of 18) is caught in the same
+sign-off run; in the run on commit 99e73b5 it moved the peak error to 24.6 %
+to 33.1 %.
 
 The records below come from the model alone, with the parameters that the
-model bench fitted at tt in the sign-off run (``make linearity-sweep`` and
-``make pileup`` on commit 649d2d8 with PARAMS_DIR set to that run's model
-folder, whose circuits are those of the sign-off run). Its linearity sweep
-(runs/linearity-sweep.md) runs 75 hits from 3 % to 250 % of full scale in
-each range. The model is linear to within 0.001 % of full scale up to full
+model bench fitted at tt in a sign-off run on commit 649d2d8 (``make
+linearity-sweep`` and ``make pileup`` on that commit with PARAMS_DIR set to
+that run's model folder), on the earlier circuit of section 4. Its linearity
+sweep (runs/linearity-sweep.md) runs 75 hits from 3 % to 250 % of full scale
+in each range. The model is linear to within 0.001 % of full scale up to full
 scale, at 9.97 mV/fC in range A and 1.971 mV/fC in range B, and leaves its
 line by 1 % at 237 fC (range A) and 1250 fC (range B), where the CSA clips.
 
@@ -322,10 +333,12 @@ of an earlier one counts in full. The CSA does not clip at this rate.
 ===================================
 
 The supply rejection of the channel is given below in V/V from vdd to the
-differential output (``make supply``, runs/supply.md, commit 649d2d8, whose
-circuits are those of the sign-off run, CSA core extracted). The
-fast_hot_low figures come from the sign-off run, which judges the same
-figures by the supply row at every corner.
+differential output (``make supply``, runs/supply.md, commit 84f37ee, CSA
+core extracted). That record was made on the earlier circuit of section 4,
+before attempt 5 of the design note on supply rejection went into csa_bias,
+and has not been rerun. The sign-off run on commit a65cc85 judges the same
+figures by the supply row at every corner and gives 0.909 V/V at worst, at
+slow_cold.
 
 ============ ============ ============ ============ ============
 Corner       A, 1 kHz     A, 1 MHz     B, 1 kHz     B, 1 MHz
@@ -343,15 +356,16 @@ bias lines (0.22 V/V to 0.72 V/V), the first shaper's copy follower (up to
 The range-B figure at 1 MHz at tt rose from 0.58 V/V (commit b35b52e) to
 0.61 V/V with the power cut on the former merge (``signoff sim`` on commit
 1c0a095) and to 0.77 V/V once the merged extraction kept the input pair's
-whole gate-drain capacitance. Three
-attempts are recorded in the design note on supply rejection, and none was
-taken.
+whole gate-drain capacitance. Six attempts are recorded in the design note
+on supply rejection. Attempt 5, a larger filter on the CSA tail's gate line,
+is in csa_bias (commit 4751f05), and the row is still missed at every
+corner.
 
 Under a 10 MS/s SAR clock (``make sar-sampling``, runs/sar-sampling.md, commit
-649d2d8, CSA core extracted) the driver output kicks back by 25 mV to 32 mV
-and the worst sample error is 6.4 to 12.7 LSB, except in range B at
-slow_cold, where the SAR switch's own settling makes it 35.1 LSB. No row
-judges this record.
+649d2d8, the earlier circuit of section 4, CSA core extracted) the driver
+output kicks back by 25 mV to 32 mV and the worst sample error is 6.4 to 12.7
+LSB, except in range B at slow_cold, where the SAR switch's own settling makes
+it 35.1 LSB. No row judges this record.
 
 .. image:: plots/sar_sampling.png
    :width: 60 %
@@ -361,29 +375,43 @@ judges this record.
 
 Each block's shortest bench and the pulse, linearity and pile-up benches were
 run once at the crossings that the locked corners leave out (``make
-crossings``, runs/crossings.md, commit 649d2d8, whose circuits are those of
-the sign-off run), with the CSA core extracted. Every loop keeps its margin,
-the bias starts and every operating-point row holds at each crossing. The
-misses are listed in signoff/pending and summarised below. The crossing ff,
-bcs, 1.14 V, 85 C is now the locked corner fast_hot_low.
+crossings``, runs/crossings.md, commit 649d2d8), with the CSA core extracted.
+That record was made on the earlier circuit of section 4 and has not been
+rerun. The saturation margin, linearity and pile-up benches were run again at
+the same crossings on commit 1344546, with the clamped CSA bias lines but
+before the change of shaper1 and the biquad (design note on the CSA swing at
+ff, 1.14 V and 85 C, section 6). Every loop keeps its margin, the bias starts
+and every operating-point row holds at each crossing of runs/crossings.md.
+The misses are listed in signoff/pending and summarised below with the
+commit of each run. The crossing ff, bcs, 1.14 V, 85 C is now the locked
+corner fast_hot_low, where the sign-off run on commit a65cc85 meets both
+nonlinearity rows and the saturation margin (section 4); the sign-off judges
+pile-up at tt alone.
 
 ========================= =====================================================
 Crossing                  Missed rows (stretch rows left out)
 ========================= =====================================================
-ss, wcs, 1.14 V, 85 C     peaking 198.1 ns (A), 365.7 ns (B); nonlinearity A
-                          1.16 %; pile-up 14.4 %; margin 38.4 mV
+ss, wcs, 1.14 V, 85 C     peaking 198.1 ns (A), 365.7 ns (B) on 649d2d8;
+                          pile-up 7.53 % on 1344546
 ff, bcs, 1.32 V, -20 C    peaking 234.4 ns (B), with 128.2 ns (A) 0.2 ns
-                          inside its window
-ff, bcs, 1.14 V, 85 C     nonlinearity 2.11 % (A), 6.42 % (B); pile-up 16.3 %
-ss, bcs, 1.14 V, -20 C    pile-up 1.09 %; margin 48.8 mV
-ff, wcs, 1.32 V, 85 C     pile-up 2.68 %
+                          inside its window, on 649d2d8
+ff, wcs, 1.14 V, 85 C     peaking (A) misses its window narrowly, and
+                          peaking (B) holds; this crossing is not in ``make
+                          crossings``, and no figure of it is recorded
+ff, bcs, 1.14 V, 85 C     pile-up 3.40 % on 1344546
+ss, bcs, 1.14 V, -20 C    pile-up 1.08 % on 1344546
 ========================= =====================================================
 
-At the first two crossings the rppd and cap_cmim product alone is 1.22 and
-0.81 of nominal, so no untrimmed design holds the peaking window there. At
-1.14 V and 85 C the drops of the constant-gm bias current across rppd grow
-while the supply is low, so the CSA cascode node runs onto its floor and the
-CSA loses swing.
+At ss, wcs, 1.14 V, 85 C and ff, bcs, 1.32 V, -20 C the rppd and cap_cmim
+product alone is 1.22 and 0.81 of nominal, so no untrimmed design holds the
+peaking window there. ff devices with wcs passives hold range A at 187.95 ns
+at 1.32 V (runs/crossings.md), so at 1.14 V the wcs rppd and cap_cmim set
+most of the delay and the low supply adds the rest. At ss, wcs, 1.14 V, 85 C
+the second of two full-scale range-B hits starts on what is left of the
+first, because the CSA cascode node idles 148 mV above its floor with
+positive charge (design note on the CSA swing at ff, 1.14 V and 85 C). The
+crossing ff, wcs, 1.32 V, 85 C misses no row: its pile-up, 2.68 % on 649d2d8,
+is 0.39 % on 1344546, and its other rows hold on 649d2d8.
 
 8 Blocks
 ========
@@ -439,18 +467,21 @@ n-well tied to vdd) is caught by LVS (runs/csa_core-signoff.md).
 =============
 
 The rows that are missed are listed in ``signoff/pending`` with their figures.
-Both ENC rows are missed, and the floor record no longer shows them out of
-reach. Both nonlinearity rows and the model's agreement are missed at
-fast_hot_low alone, where the CSA runs out of swing. The supply row is missed
-at every corner after three attempts. The two planted circuit faults cannot
-be shown by the sign-off: the driver's tail fault because the model's row
-already fails at fast_hot_low, and the polarity decode fault because the
-circuit it makes has no operating point, which the function bench's guard
-stops as an error. A third circuit fault, the switch of the negative-charge
-reference tap gated from pn in place of pp, fails the typical function row
-(1 mode of 2 at tt). The extraction leaves out the kit's gate-to-contact
-coupling, which is a tool row with the bound of section 4.1 standing in. The
-crossing misses of section 7 are listed. The first-shaper and biquad outputs
-reach 0.30 V to 0.36 V a side at the range-B full scale against the plan's
-budget of 0.31 V, while the pulses stay inside the SAR window and the
-linearity rows are met at the first three corners.
+Both ENC rows are missed, and the floor record does not show them out of
+reach. Both nonlinearity rows and the model's agreement are met at every
+locked corner (section 4). The supply row is missed at every corner after six
+attempts. The baseline that does not follow the supply is not built yet, so
+range B with positive charge keeps 15.0 mV inside the SAR window at
+fast_hot_low, and it stands in signoff/pending. Of the planted circuit
+faults, the driver's tail fault is caught by the sign-off run on commit
+a65cc85, and the polarity decode fault cannot be shown, because the circuit
+it makes has no operating point, which the function bench's guard stops as
+an error. A third circuit fault, the switch of the negative-charge reference
+tap gated from pn in place of pp, fails the typical function row (1 mode of 2
+at tt). The extraction leaves out the kit's gate-to-contact coupling, which
+is a tool row with the bound of section 4.1 standing in. The crossing misses
+of section 7, both peaking windows among them, are listed. On the earlier
+circuit the first-shaper and biquad outputs reached 0.30 V to 0.36 V a side
+at the range-B full scale against the plan's budget of 0.31 V; on commit
+a65cc85 the pulses stay inside the SAR window and both linearity rows are met
+at every locked corner (section 4).

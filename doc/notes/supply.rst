@@ -289,9 +289,9 @@ margin and power were run at the four corners, the linearity benches at
 slow_cold and fast_hot_low, and the saturation margin and the ENC rows at
 fast_hot_low only. nonlinearity_b at slow_cold is 0.092 % with the change and
 was not rerun without it. The pulse, window, function and pile-up benches
-were not run. Taken. It is a change of csa_bias, which the mending of the
-CSA's swing at fast_hot_low (review case G4) also changes, so it is held
-until that change lands and is not in ip/ yet.
+were not run. Taken, in csa_bias (commit 4751f05), once the mending of the
+CSA's swing at fast_hot_low (review case G4), which changes the same cell,
+had landed.
 
 Attempt 6
 ---------
@@ -323,9 +323,11 @@ the CSA share is small.
 Outcome of attempts 4 to 6
 --------------------------
 
-Attempt 5 is the best and is held back as a change of csa_bias, so ip/ is as
-before and runs/supply.md records it without. With it the row would still be
-missed by 9.4 times on the supply bench and by 5.3 times without the driver.
+Attempt 5 is the best and is in csa_bias (commit 4751f05); runs/supply.md
+(commit 84f37ee) records the circuit without it. With it the row was missed
+by 9.4 times on the supply bench and by 5.3 times without the driver on
+commit 5e2d1b1, and the sign-off run on commit a65cc85 gives 0.909 V/V at
+slow_cold.
 The CSA share cannot fall under about 0.58 V/V in range A at slow_cold by
 its bias lines alone, because the terms that remain are in the drawn core. A
 cascode or degeneration under the tail, the bodies of xmax1 and xmax2 on

@@ -110,33 +110,37 @@ extracted layout and every other block from its schematic, extracted means
 csa_core alone from its layout, and model, extracted CSA means the real-number
 model, fitted in the same run, against the former.
 
-| row                                   | limit            | worst figure       | where                            | source               | status  |
-|---------------------------------------|------------------|--------------------|----------------------------------|----------------------|---------|
-| ENC, range A, 18.5 pF                 | 800 e            | 1025.5 e           | fast_hot_low, 85 C               | extracted CSA        | missed  |
-| ENC, range B, 40 pF                   | 1300 e           | 1647.7 e           | fast_hot_low, 85 C               | extracted CSA        | missed  |
-| peaking time, range A                 | 128 to 192 ns    | 190.4 ns           | slow_cold (136.4 least)          | extracted CSA        | met     |
-| peaking time, range B                 | 240 to 360 ns    | 243.0 ns           | fast_hot (350.7 slow_cold)       | extracted CSA        | met     |
-| undershoot, range A                   | 2 %              | 0.98 %             | fast_hot_low                     | extracted CSA        | met     |
-| undershoot, range B                   | 2 %              | 0.93 %             | fast_hot_low                     | extracted CSA        | met     |
-| undershoot, range A, 20 samples       | 2 %              | 0.72 %             | tt                               | extracted CSA        | met     |
-| undershoot, range B, 20 samples       | 2 %              | 0.79 %             | tt                               | extracted CSA        | met     |
-| nonlinearity, range A, 100 fC         | 1 %              | 0.87 %             | fast_hot_low                     | extracted CSA        | met     |
-| nonlinearity, range B, 500 fC         | 1 %              | 0.26 %             | fast_hot_low                     | extracted CSA        | met     |
-| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 61.9 deg           | slow_cold, 0 pF, range B         | extracted CSA        | met     |
-| shaper1 phase margin                  | 45 deg           | 57.9 deg           | fast_hot_low                     | extracted CSA        | met     |
-| biquad phase margin                   | 45 deg           | 105.4 deg          | fast_hot_low                     | extracted CSA        | met     |
-| driver phase margin                   | 45 deg           | 51.8 deg           | fast_hot_low                     | extracted CSA        | met     |
-| bias start-up                         | 1                | 1                  | every corner                     | extracted CSA        | met     |
-| function, both modes                  | 2 modes          | 2                  | every corner                     | extracted CSA        | met     |
-| power, 1.2 V, 27 C, every mode        | 4 mW             | 3.919 mW           | tt, range A, pol 1               | extracted CSA        | met     |
-| model against transistors             | 3 %              | 1.32 %             | fast_hot_low                     | model, extracted CSA | met     |
-| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 8.999 mV/fC        | slow_cold (10.89 fast_hot)       | extracted CSA        | missed  |
-| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 2.186 mV/fC        | fast_hot (1.816 slow_cold)       | extracted CSA        | met     |
-| baseline offset, 20 samples (stretch) | 20 mV            | -13.1 mV           | tt, pol 1                        | extracted CSA        | met     |
+| row                                   | limit            | worst figure       | where                            | source               | status                          |
+|---------------------------------------|------------------|--------------------|----------------------------------|----------------------|---------------------------------|
+| ENC, range A, 18.5 pF                 | 800 e            | 1025.5 e           | fast_hot_low, 85 C               | extracted CSA        | missed                          |
+| ENC, range B, 40 pF                   | 1300 e           | 1647.7 e           | fast_hot_low, 85 C               | extracted CSA        | missed                          |
+| peaking time, range A                 | 128 to 192 ns    | 190.4 ns           | slow_cold (136.4 least)          | extracted CSA        | missed at crossings (section 7) |
+| peaking time, range B                 | 240 to 360 ns    | 243.0 ns           | fast_hot (350.7 slow_cold)       | extracted CSA        | missed at crossings (section 7) |
+| undershoot, range A                   | 2 %              | 0.98 %             | fast_hot_low                     | extracted CSA        | met                             |
+| undershoot, range B                   | 2 %              | 0.93 %             | fast_hot_low                     | extracted CSA        | met                             |
+| undershoot, range A, 20 samples       | 2 %              | 0.72 %             | tt                               | extracted CSA        | met                             |
+| undershoot, range B, 20 samples       | 2 %              | 0.79 %             | tt                               | extracted CSA        | met                             |
+| nonlinearity, range A, 100 fC         | 1 %              | 0.87 %             | fast_hot_low                     | extracted CSA        | met                             |
+| nonlinearity, range B, 500 fC         | 1 %              | 0.26 %             | fast_hot_low                     | extracted CSA        | met                             |
+| CSA loop phase margin, 0 and 40 pF    | 55 deg           | 61.9 deg           | slow_cold, 0 pF, range B         | extracted CSA        | met                             |
+| shaper1 phase margin                  | 45 deg           | 57.9 deg           | fast_hot_low                     | extracted CSA        | met                             |
+| biquad phase margin                   | 45 deg           | 105.4 deg          | fast_hot_low                     | extracted CSA        | met                             |
+| driver phase margin                   | 45 deg           | 51.8 deg           | fast_hot_low                     | extracted CSA        | met                             |
+| bias start-up                         | 1                | 1                  | every corner                     | extracted CSA        | met                             |
+| function, both modes                  | 2 modes          | 2                  | every corner                     | extracted CSA        | met                             |
+| power, 1.2 V, 27 C, every mode        | 4 mW             | 3.919 mW           | tt, range A, pol 1               | extracted CSA        | met                             |
+| model against transistors             | 3 %              | 1.32 %             | fast_hot_low                     | model, extracted CSA | met                             |
+| sensitivity, range A (stretch)        | 9 to 11 mV/fC    | 8.999 mV/fC        | slow_cold (10.89 fast_hot)       | extracted CSA        | missed                          |
+| sensitivity, range B (stretch)        | 1.8 to 2.2 mV/fC | 2.186 mV/fC        | fast_hot (1.816 slow_cold)       | extracted CSA        | met                             |
+| baseline offset, 20 samples (stretch) | 20 mV            | -13.1 mV           | tt, pol 1                        | extracted CSA        | met                             |
 
 The CSA bias lines now clamp the drops that used to run its cascode node onto
 the floor at fast_hot_low, and shaper1 idles about 50 mV under vcm, so both
-nonlinearity rows and the model's agreement hold at every locked corner. Both ENC rows are missed. At each corner's own tail, sinks
+nonlinearity rows and the model's agreement hold at every locked corner.
+Both peaking windows hold at the locked corners and are missed at crossings
+that the specification's ranges allow: both at ss, wcs, 1.14 V, 85 C, range B
+at ff, bcs, 1.32 V, -20 C and range A narrowly at ff, wcs, 1.14 V, 85 C
+(section 7 of `doc/datasheet.rst` and `signoff/pending`). Both ENC rows are missed. At each corner's own tail, sinks
 and loads, the input pair, the detector resistance and Rf give a floor of
 794 e in range A and 1307 e in range B at fast_hot_low and 85 C (`make
 enc-floor`, `runs/enc-floor.md`), so neither row is shown out of reach, and
@@ -215,7 +219,7 @@ The make targets below run outside CI and record their results in `runs/`.
 | `make layout-plot` | `doc/plots/csa_core_layout.png` from the drawn core |
 | `make enc-sweep` | ENC against detector capacitance at tt, 27 and 85 C, `runs/enc-sweep.md` and `doc/plots/enc_vs_cdet.png` |
 | `make sar-sampling` | driver kickback and sample errors under a 10 MS/s SAR clock at three corners, `runs/sar-sampling.md` and `doc/plots/sar_sampling.png` |
-| `make supply` | supply to differential output at 1 kHz and 1 MHz in both ranges, and its split by block, at three corners, `runs/supply.md` |
+| `make supply` | supply to differential output at 1 kHz and 1 MHz in both ranges, and its split by block, at the four locked corners, `runs/supply.md` |
 | `make linearity-sweep` | peak against charge of the real-number model in both ranges up to 2.5 times full scale, `runs/linearity-sweep.md` and `doc/plots/model_linearity.png` |
 | `make pileup` | the real-number model under 50 kHz Poisson hits in range B for 10 ms, `runs/pileup.md` and `doc/plots/model_pileup.png` |
 
