@@ -470,18 +470,16 @@ The rows that are missed are listed in ``signoff/pending`` with their figures.
 Both ENC rows are missed, and the floor record does not show them out of
 reach. Both nonlinearity rows and the model's agreement are met at every
 locked corner (section 4). The supply row is missed at every corner after six
-attempts. The baseline that does not follow the supply is not built yet, so
-range B with positive charge keeps 15.0 mV inside the SAR window at
-fast_hot_low, and it stands in signoff/pending. Of the planted circuit
-faults, the driver's tail fault is caught by the sign-off run on commit
-a65cc85, and the polarity decode fault cannot be shown, because the circuit
-it makes has no operating point, which the function bench's guard stops as
-an error. A third circuit fault, the switch of the negative-charge reference
-tap gated from pn in place of pp, fails the typical function row (1 mode of 2
-at tt). The extraction leaves out the kit's gate-to-contact coupling, which
-is a tool row with the bound of section 4.1 standing in. The crossing misses
-of section 7, both peaking windows among them, are listed. On the earlier
-circuit the first-shaper and biquad outputs reached 0.30 V to 0.36 V a side
-at the range-B full scale against the plan's budget of 0.31 V; on commit
-a65cc85 the pulses stay inside the SAR window and both linearity rows are met
-at every locked corner (section 4).
+attempts. The baseline that does not follow the supply is not built yet
+(section 3), and it stands in signoff/pending. Of the planted circuit faults,
+the driver's tail fault is caught by the sign-off run on commit a65cc85, and
+the polarity decode fault cannot be shown, because the circuit it makes has no
+operating point, which the function bench's guard stops as an error. A third
+circuit fault, the switch of the negative-charge reference tap gated from pn
+in place of pp, fails the typical function row (1 mode of 2 at tt). The
+extraction leaves out the kit's gate-to-contact coupling, which is a tool row
+with the bound of section 4.1 standing in. The crossing misses of section 7,
+both peaking windows among them, are listed. On the earlier circuit the
+first-shaper and biquad outputs reached 0.30 V to 0.36 V a side at the range-B
+full scale against the plan's budget of 0.31 V; on commit a65cc85 the pulses
+stay inside the SAR window (section 4).

@@ -136,16 +136,16 @@ model, fitted in the same run, against the former.
 
 The CSA bias lines now clamp the drops that used to run its cascode node onto
 the floor at fast_hot_low, and shaper1 idles about 50 mV under vcm, so both
-nonlinearity rows and the model's agreement hold at every locked corner.
-Both peaking windows hold at the locked corners and are missed at crossings
-that the specification's ranges allow: both at ss, wcs, 1.14 V, 85 C, range B
-at ff, bcs, 1.32 V, -20 C and range A narrowly at ff, wcs, 1.14 V, 85 C
-(section 7 of `doc/datasheet.rst` and `signoff/pending`). Both ENC rows are missed. At each corner's own tail, sinks
-and loads, the input pair, the detector resistance and Rf give a floor of
-794 e in range A and 1307 e in range B at fast_hot_low and 85 C (`make
-enc-floor`, `runs/enc-floor.md`), so neither row is shown out of reach, and
-the attempts are recorded in `doc/notes/enc.rst`. The range-A sensitivity
-is 0.001 mV/fC under its stretch limit at slow_cold.
+nonlinearity rows and the model's agreement hold at every locked corner. Both
+peaking windows hold at the locked corners and are missed at crossings that
+the specification's ranges allow: both at ss, wcs, 1.14 V, 85 C, range B at
+ff, bcs, 1.32 V, -20 C and range A narrowly at ff, wcs, 1.14 V, 85 C (section
+7 of `doc/datasheet.rst` and `signoff/pending`). Both ENC rows are missed. At
+each corner's own tail, sinks and loads, the input pair, the detector
+resistance and Rf give a floor of 794 e in range A and 1307 e in range B at
+fast_hot_low and 85 C (`make enc-floor`, `runs/enc-floor.md`), so neither row
+is shown out of reach, and the attempts are recorded in `doc/notes/enc.rst`.
+The range-A sensitivity is 0.001 mV/fC under its stretch limit at slow_cold.
 
 The project's own rows hold the operating point of every chain bench (each
 transient's first point within 1 mV of an operating-point run of the same
